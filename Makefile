@@ -1,0 +1,60 @@
+# scopesine build: schematic netlists, tools, tests and sign-off
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias_cgm load_xc cm_loop integ_lossless integ_lossy peak_det agc_ota comp_sq
+PYTHON := build/venv/bin/python
+
+.PHONY: all netlists rtl noise venv test signoff plot check clean
+
+all: venv netlists rtl noise
+
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+# xschem needs its own folder, and undo in memory when several start at once
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/xschem $${HOME:-/tmp}/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+include rtl/Makefile.inc
+
+rtl: $(RTL_COSIM)
+
+# Seeded noise into OUT0 over the first 100 us: 19 nA rms at 50 ns steps is a
+# density of 6 pA/rtHz, the input-referred current noise at OUT0 from .noise at tt.
+noise: build/noise/macro_noise.spice
+
+build/noise/macro_noise.spice: analysis/noise_pwl.py build/venv/.done
+	@mkdir -p build/noise
+	$(PYTHON) analysis/noise_pwl.py --seed 1 --rms 19e-9 --step 50e-9 --stop 100e-6 \
+	  --node 0 out0 --name inoise --out $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/scopesine.toml
+
+clean:
+	rm -rf build
+
+# the macro at typical, and the plot of its outputs for the datasheet
+plot: all
+	signoff sim signoff/scopesine.toml macro --corner tt --samples 0
+	$(PYTHON) analysis/plot_outputs.py build/signoff/scopesine.sim.macro/spec/macro/tt \
+	  --out doc/outputs_tt.png --title "scopesine at tt, 1.2 V, 27 C (schematic, signoff sim macro --corner tt)"
+
+check: test
+	bash .ci/run

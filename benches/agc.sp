@@ -1,0 +1,45 @@
+scopesine amplitude loop: a 10% step of VREF once the amplitude has settled
+
+.include kit_tt.spice
+.include ../spice/scopesine.spice
+.param vdd=1.2 vddd=1.2
+
+
+* supplies and inputs
+vsupply vdd 0 {vdd}
+vlogic vddd 0 {vddd}
+ven en_drive 0 pwl(0 0 10u 0 10.02u {vddd})
+ren en_drive en 1k
+vref_drive vref_src 0 pwl(0 0.251 450u 0.251 451u 0.2761)
+rref vref_src vref 10k
+
+xdut vdd vddd 0 en vref out0 out90 out180 out270 sq ready scopesine
+
+* loads: 1 pF on each output, logic inputs on SQ and READY
+cl0 out0 0 1p
+cl1 out90 0 1p
+cl2 out180 0 1p
+cl3 out270 0 1p
+csq sq 0 20f
+cready ready 0 100f
+
+* the circuit's own noise, as a seeded current into OUT0 over the first 100 us
+.include ../build/noise/macro_noise.spice
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out0) v(out90) v(out180) v(out270)
+tran 50n 750u 0 50n
+let out0 = v(out0)
+let out90 = v(out90)
+let out180 = v(out180)
+let out270 = v(out270)
+wrdata agc.dat out0 out90 out180 out270
+echo "t_step = 450e-6" > agc.cfg
+echo "t_stop = 750e-6" >> agc.cfg
+.endc
+
+.end

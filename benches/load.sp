@@ -1,0 +1,67 @@
+scopesine cancelled loads: each load cell driven alone at the integrators' operating voltages
+
+.include kit_tt.spice
+.param vdd=1.2 vddd=1.2
+.include ../spice/scopesine_core.spice
+
+* the loop at its operating point sets the voltages that the loads see; the sequencer plays no part
+vsupply vdd 0 {vdd}
+vref_drive vref_src 0 0.251
+rref vref_src vref 10k
+xbias vdd 0 vdd bias_ok ib_ll ib_ly ib_pk ib_ota ib_cmp bias_cgm
+xcore vdd 0 vdd ib_ll ib_ly ib_pk ib_ota ib_cmp vref out0 out90 out180 out270 sq scopesine_core
+csq sq 0 20f
+cok bias_ok 0 20f
+cl0 out0 0 1p
+cl1 out90 0 1p
+cl2 out180 0 1p
+cl3 out270 0 1p
+
+* The copies follow those voltages, with a test source in series on each side.
+ella lla0 0 out90 0 1
+ellb llb0 0 out270 0 1
+vtla lla0 lla dc 0 ac 1
+vtlb llb0 llb dc 0 ac 0
+xload_lossless vdd lla llb load_xc
+elya lya0 0 out0 0 1
+elyb lyb0 0 out180 0 1
+vtya lya0 lya dc 0 ac 1
+vtyb lyb0 lyb dc 0 ac 0
+xload_lossy vdd lya lyb load_xc
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+* gm_x over gm_d of each load from the operating point, for the datasheet
+op
+let gmx_gmd_lossless = @n.xload_lossless.xm6.nsg13_lv_pmos[gm] / @n.xload_lossless.xm5.nsg13_lv_pmos[gm]
+let gmx_gmd_lossy = @n.xload_lossy.xm6.nsg13_lv_pmos[gm] / @n.xload_lossy.xm5.nsg13_lv_pmos[gm]
+print gmx_gmd_lossless gmx_gmd_lossy
+* 1 kHz, so that gate capacitance stays out of the real parts
+ac lin 1 1k 1k
+let lla_a = real(i(vtla)) 
+let llb_a = -real(i(vtlb))
+let lya_a = real(i(vtya))
+let lyb_a = -real(i(vtyb))
+alter vtla acmag = 0
+alter vtlb acmag = 1
+alter vtya acmag = 0
+alter vtyb acmag = 1
+ac lin 1 1k 1k
+let llb_b = real(i(vtlb))
+let lla_b = -real(i(vtla))
+let lyb_b = real(i(vtyb))
+let lya_b = -real(i(vtya))
+* driven side: gm_d plus the load's gds; other side: gm_x
+let ratio_a = abs(ac1.llb_a) / abs(ac1.lla_a)
+let ratio_b = abs(lla_b) / abs(llb_b)
+let ratio_c = abs(ac1.lyb_a) / abs(ac1.lya_a)
+let ratio_d = abs(lya_b) / abs(lyb_b)
+let ratio_lossless = (ratio_a + ratio_b + abs(ratio_a - ratio_b)) / 2
+let ratio_lossy = (ratio_c + ratio_d + abs(ratio_c - ratio_d)) / 2
+let gdrive_lossless_us = abs(ac1.lla_a) * 1e6
+let gdrive_lossy_us = abs(ac1.lya_a) * 1e6
+print ratio_lossless ratio_lossy gdrive_lossless_us gdrive_lossy_us
+.endc
+
+.end

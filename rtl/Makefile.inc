@@ -1,0 +1,8 @@
+# Sequencer compiled for the d_cosim instance of the macro benches
+
+RTL_COSIM := build/rtl/seq_cosim.vvp
+
+# ivlng drives the first top-level module it finds, so name exactly one
+$(RTL_COSIM): rtl/seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -DCOSIM -s seq_cosim -o $@ $<

@@ -29,7 +29,7 @@ vtya lya0 lya dc 0 ac 1
 vtyb lyb0 lyb dc 0 ac 0
 xload_lossy vdd lya lyb load_xc
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 noopiter gminsteps=100
 .control
 set num_threads=1
 * gm_x over gm_d of each load from the operating point, for the datasheet

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of scopesine was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was read from the plan later. The table keeps each finding with its failing case, its severity, what was done, and the test or run that covers it now. Figures name the run that made them. "tt run" means ``signoff sim signoff/scopesine.toml BENCH --corner tt,slow,fast --samples 0`` on the schematics, as recorded in doc/datasheet.md.
+Before design work the plan was read against the requirements by working concrete cases through it, and a second set of cases was found later by reading the plan and the specification. No simulation was run for either. The table keeps each finding with its failing case, its severity, what was done, and the test or run that covers it now. Figures in it come from the signoff run of .ci/run on 2026-12-23, recorded in doc/datasheet.md.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - Row freq_typ (macro bench at tt). The model's fitted integrator gain is not built yet (pending).
    * - With R4 = 1.15 R3 the loop starts too slowly or not at all at the nominal tail.
      - high
-     - R4 is 104 kOhm against R3 = 50 kOhm. The start-up tail gives 0.2 to 1 e-folds a cycle over the corners.
+     - R4 is 104 kOhm against R3 = 50 kOhm. The start-up tail gives 0.39 to 0.97 e-folds a cycle over the corners.
      - Row wake_time at every corner; the macro bench prints growth_per_cycle.
    * - The amplitude loop moves the DC current into V1, so a tail step floods or starves the load.
      - high
      - The steered tail feeds the M13, M14 pair or a dummy pair whose drains also land on V1, from one fixed 2 uA source.
-     - A block bench that sweeps the amplitude control and prints the load current's spread is not built yet (pending). Rows sustained, amp_i, amp_q at slow cover the consequence.
+     - The steer bench sweeps VCTL over 0 to 0.8 V and prints the spread of the lossy load current: 11% (tt), 30% (slow), 12% (fast). Rows sustained, amp_i, amp_q at slow cover the consequence.
    * - The load current is the difference of two mirrors, and 3% of mirror error is the whole load current.
      - high
      - The common-mode loop holds the common mode at a replica of the load, so the load current is a fixed share. The tails ran 19% above their width ratio, which starved the load in the first run, see doc/failures/integ-load-starved.md.
@@ -52,8 +52,8 @@ First review
      - The macro bench prints vds_tail_min_mv (226 mV at slow).
    * - 33 macro runs of 5 minutes would take most of the CI time.
      - medium
-     - Mismatch of the phase at typical only, noise over the first 100 us, 600 us runs.
-     - One macro run at tt takes about 3 minutes of one core (doc/datasheet.md). This is over the 2 minute aim and is listed as pending.
+     - Mismatch of the phase at typical only, noise over the first 100 us, 500 us runs with a 100 ns step limit.
+     - One macro run at tt takes 2 min 12 s of one core (doc/datasheet.md). This is over the 2 minute aim and is listed in signoff/pending. The whole .ci/run took about 12 minutes on 8 cores.
 
 Second review
 -------------

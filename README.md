@@ -23,9 +23,34 @@ The frequency follows f0 = 1/(2 pi sqrt(C1' C2' (R1 + 2/gm1)(R2 + 2/gm9))), with
 
 ## Results
 
-All figures are from the schematics, simulated in ngspice with the kit's models, as run by `signoff run signoff/scopesine.toml` (the run is named in each row). No block is drawn yet, so no figure is from an extracted layout.
+The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-23), which ended SIGNOFF OPEN. Every figure is from the schematics in ngspice with the kit's models. No block is drawn yet, so no figure is from an extracted layout. Worst means the worst corner of the row.
 
-RESULTS_TABLE
+| Figure | Limit | Corners | Worst | Status |
+|---|---|---|---|---|
+| frequency at typical | 150 to 170 kHz | tt | 161.0 kHz | met |
+| frequency at every corner | 110 to 220 kHz | tt, slow, fast | 137.0 kHz (slow), 192.0 kHz (fast) | met |
+| sustain ratio | 0.98 to 1.02 | all | 0.9996 (slow) | met |
+| amplitude OUT0 - OUT180 | 120 to 180 mV | all | 121.6 mV (fast), 167.7 mV (slow) | met |
+| amplitude OUT90 - OUT270 | 120 to 180 mV | all | 125.5 mV (fast), 173.1 mV (slow) | met |
+| THD, worst output | 2% | all | 1.05% (slow) | met |
+| THD at typical (stretch) | 0.5% | tt | 0.53% | missed, gates nothing |
+| quadrature phase error | 3 deg | all | 2.78 deg (fast) | met |
+| phase error, 10 mismatch samples | 3 deg | tt | 0.88 deg | met |
+| EN to READY | 500 us | all | 263 us (slow) | met |
+| amplitude error at READY | 10% | all | 11.3% (fast) | pending |
+| running power | 110 uW | tt | 104.9 uW | met |
+| power-down current | 1 uA | fast | 0.152 uA | met |
+| load ratio, lossless and lossy | 0.9 | all | 0.816 | met |
+| load ratio, 30 mismatch samples | 0.9 | all | 0.832 (slow) | met |
+| common-mode loop phase margin, lossless | 45 deg | all | 67.0 deg (slow) | met |
+| common-mode loop phase margin, lossy | 45 deg | all | 48.4 deg (slow) | met |
+| bias start-up | 20 us | all | 8.3 us (slow) | met |
+| amplitude overshoot after a 10% VREF step | 20% | all | 18.1% (tt) | met |
+| model frequency against transistors | 3% | all | not built | pending |
+| sequencer bench and reset test | 0 | tt | not built | pending |
+| sequencer flow: violations, setup and hold slack | 0 | tt | not built | pending |
+
+signoff/pending lists every open item with its reason, and also what is not built yet: the model, the sequencer's own bench and flow, the layouts of both integrators with the extracted loop, and the planted faults.
 
 ## Set-up
 

@@ -37,9 +37,55 @@ Every branch has a series switch with a short channel, and the mirror gates are 
 
 ## Figures
 
-FIGURES_TABLE
+All figures in this section come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-23), on the schematics with the kit's models at each corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+
+![outputs at tt](outputs_tt.png)
+
+The plot shows the four outputs of the macro bench at tt: EN rises at 10 us, the bias is up a few us later, the amplitude grows from the injected noise, overshoots once and settles, and READY rises at 233 us. Below, the last two cycles show each output lagging the one before by 90 degrees.
+
+### Macro bench
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| frequency (kHz) | 161.05 | 137.00 | 192.05 | 150 to 170 at tt, 110 to 220 |
+| amplitude OUT0 - OUT180 (mV) | 151.7 | 167.7 | 121.6 | 120 to 180 |
+| amplitude OUT90 - OUT270 (mV) | 156.7 | 173.1 | 125.5 | 120 to 180 |
+| THD, worst output (%) | 0.53 | 1.05 | 0.49 | 2 (0.5 stretch at tt) |
+| quadrature phase error (deg) | 0.76 | 0.22 | 2.78 | 3 |
+| sustain ratio | 1.0000 | 0.9996 | 0.9999 | 0.98 to 1.02 |
+| EN to READY (us) | 222.9 | 263.0 | 196.5 | 500 |
+| amplitude error at READY (%) | 0.56 | 2.36 | 11.31 | 10 |
+| power, both supplies (uW) | 104.9 | 60.8 | 164.1 | 110 at tt |
+| growth at the start-up tail (e-folds a cycle) | 0.80 | 0.97 | 0.39 | |
+| common-mode ripple at 2 f0 (mV) | 0.42 | 0.82 | 0.27 | |
+| smallest tail drain-source voltage (mV) | 435 | 225 | 645 | |
+
+The phase error over 10 mismatch samples at tt lies between 0.72 and 0.88 degrees. The power is that of VDD alone, because the sequencer runs in d_cosim and draws no current there. Its 8 flops clocked at 160 kHz are estimated well under 0.1 uW.
+
+### Block benches
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| power-down VDD current (uA) | | | 0.152 | 1 at fast |
+| load ratio gm_x/(gm_d + gds), lossless | 0.815 | 0.814 | 0.816 | 0.9 |
+| load ratio gm_x/(gm_d + gds), lossy | 0.815 | 0.814 | 0.816 | 0.9 |
+| gm_x/gm_d from the operating point, lossless | 0.817 | 0.815 | 0.819 | |
+| gm_x/gm_d from the operating point, lossy | 0.817 | 0.815 | 0.819 | |
+| common-mode loop phase margin, lossless (deg) | 68.3 | 67.0 | 71.3 | 45 |
+| common-mode loop phase margin, lossy (deg) | 50.4 | 48.4 | 54.3 | 45 |
+| common-mode loop unity gain, lossless and lossy (MHz) | 3.2, 4.2 | 3.2, 4.0 | 3.2, 4.2 | |
+| common-mode loop gain at 2 f0, lossless and lossy | 9.2, 9.7 | 8.8, 9.6 | 8.2, 8.5 | |
+| bias start-up on a 10 us ramp (us) | 7.6 | 8.3 | 7.3 | 20 |
+| bias unit current (uA) | 1.00 | 0.66 | 1.43 | |
+| amplitude overshoot after a 10% VREF step (%) | 18.1 | 9.8 | 4.0 | 20 |
+
+Over 30 mismatch samples at each corner the load ratios stay between 0.806 and 0.832. The common-mode loop gain at 2 f0 falls a little short of the 10 that the plan asked for, and the THD is still 1.05% or less.
+
+The steer bench sweeps VCTL over 0 to 0.8 V with the OTA taken out, and the current of a copy of the lossy load at the outputs' voltages moves by 11% (tt), 30% (slow) and 12% (fast) of its mean, with the common mode moving by 6 to 10 mV (`signoff sim signoff/scopesine.toml steer --corner tt,slow,fast`, 2026-12-23).
 
 ## Blocks
+
+Currents of the loop cells are estimated from their branch currents at tt; bias_cgm, peak_det, agc_ota and comp_sq were measured on their own benches.
 
 | Block | Current at tt | Notes |
 |---|---|---|
@@ -50,8 +96,8 @@ FIGURES_TABLE
 | agc_ota | about 1.3 uA | |
 | comp_sq | 2.5 uA | |
 
-The cancelled loads: the load bench drives each load cell alone at the voltages of the whole loop in the same deck, and gives gm_x over gm_d plus the load's own gds. LOAD_TEXT
+The load bench drives each load cell alone at the voltages of the whole loop in the same deck, and gives gm_x over gm_d plus the load's own gds. Its figures are in the table of block benches above.
 
 ## Benchmark
 
-BENCHMARK_TEXT
+One macro run at tt took 2 min 12 s of one core (AMD EPYC) with 29393 accepted time points and 119436 transient iterations. It was run alone by hand from the deck that signoff wrote, with `rusage` added. The whole `.ci/run` took about 12 minutes on 8 cores, of which the spec check took 509 s.

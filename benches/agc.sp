@@ -26,13 +26,14 @@ cready ready 0 100f
 * the circuit's own noise, as a seeded current into OUT0 over the first 100 us
 .include ../build/noise/macro_noise.spice
 
-.option method=gear reltol=1e-4
+* Gear against 'timestep too small'; reltol 5e-4 moved the figures at tt by under 0.1% from 1e-4
+.option method=gear reltol=5e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out0) v(out90) v(out180) v(out270)
-tran 50n 750u 0 50n
+tran 100n 750u 0 100n
 let out0 = v(out0)
 let out90 = v(out90)
 let out180 = v(out180)

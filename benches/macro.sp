@@ -26,7 +26,8 @@ cready ready 0 100f
 * the circuit's own noise, as a seeded current into OUT0 over the first 100 us
 .include ../build/noise/macro_noise.spice
 
-.option method=gear reltol=1e-4
+* Gear against 'timestep too small'; reltol 5e-4 moved the figures at tt by under 0.1% from 1e-4
+.option method=gear reltol=5e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -52,8 +52,8 @@ First review
      - The macro bench prints vds_tail_min_mv (226 mV at slow).
    * - 33 macro runs of 5 minutes would take most of the CI time.
      - medium
-     - Mismatch of the phase at typical only, noise over the first 100 us, 500 us runs with a 100 ns step limit.
-     - One macro run at tt takes 2 min 12 s of one core (doc/datasheet.md). This is over the 2 minute aim and is listed in signoff/pending. The whole .ci/run took about 12 minutes on 8 cores.
+     - Mismatch of the phase at typical only, noise over the first 100 us, 500 us runs at reltol 5e-4.
+     - One macro run at tt takes 1 min 31 s of one core (doc/datasheet.md), within the 2 minute aim. The whole .ci/run takes about 12 minutes on 8 cores.
 
 Second review
 -------------

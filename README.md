@@ -28,16 +28,16 @@ The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run
 | Figure | Limit | Corners | Worst | Status |
 |---|---|---|---|---|
 | frequency at typical | 150 to 170 kHz | tt | 161.0 kHz | met |
-| frequency at every corner | 110 to 220 kHz | tt, slow, fast | 137.0 kHz (slow), 192.0 kHz (fast) | met |
+| frequency at every corner | 110 to 220 kHz | tt, slow, fast | 137.0 kHz (slow), 191.8 kHz (fast) | met |
 | sustain ratio | 0.98 to 1.02 | all | 0.9996 (slow) | met |
-| amplitude OUT0 - OUT180 | 120 to 180 mV | all | 121.6 mV (fast), 167.7 mV (slow) | met |
-| amplitude OUT90 - OUT270 | 120 to 180 mV | all | 125.5 mV (fast), 173.1 mV (slow) | met |
+| amplitude OUT0 - OUT180 | 120 to 180 mV | all | 121.5 mV (fast), 167.7 mV (slow) | met |
+| amplitude OUT90 - OUT270 | 120 to 180 mV | all | 125.4 mV (fast), 173.1 mV (slow) | met |
 | THD, worst output | 2% | all | 1.05% (slow) | met |
-| THD at typical (stretch) | 0.5% | tt | 0.53% | missed, gates nothing |
-| quadrature phase error | 3 deg | all | 2.78 deg (fast) | met |
-| phase error, 10 mismatch samples | 3 deg | tt | 0.88 deg | met |
+| THD at typical (stretch) | 0.5% | tt | 0.54% | missed, gates nothing |
+| quadrature phase error | 3 deg | all | 2.79 deg (fast) | met |
+| phase error, 10 mismatch samples | 3 deg | tt | 0.89 deg | met |
 | EN to READY | 500 us | all | 263 us (slow) | met |
-| amplitude error at READY | 10% | all | 11.3% (fast) | pending |
+| amplitude error at READY | 10% | all | 11.2% (fast) | pending |
 | running power | 110 uW | tt | 104.9 uW | met |
 | power-down current | 1 uA | fast | 0.152 uA | met |
 | load ratio, lossless and lossy | 0.9 | all | 0.816 | met |
@@ -45,7 +45,7 @@ The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run
 | common-mode loop phase margin, lossless | 45 deg | all | 67.0 deg (slow) | met |
 | common-mode loop phase margin, lossy | 45 deg | all | 48.4 deg (slow) | met |
 | bias start-up | 20 us | all | 8.3 us (slow) | met |
-| amplitude overshoot after a 10% VREF step | 20% | all | 18.1% (tt) | met |
+| amplitude overshoot after a 10% VREF step | 20% | all | 16.9% (tt) | met |
 | model frequency against transistors | 3% | all | not built | pending |
 | sequencer bench and reset test | 0 | tt | not built | pending |
 | sequencer flow: violations, setup and hold slack | 0 | tt | not built | pending |

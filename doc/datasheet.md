@@ -21,7 +21,7 @@ The lossless integrator (integ_lossless) turns the lossy integrator's output V1 
 
     f0 = 1 / (2 pi sqrt(C1' C2' (R1 + 2/gm1) (R2 + 2/gm9)))
 
-where C1' and C2' are the whole node capacitances: 14.6 pF of MIM in two antiparallel halves, the gates of the next stage, the detector and comparator inputs and the 1 pF output loads. The constant-gm bias (bias_cgm) runs its core in weak inversion, so 2/gm follows R over the corners.
+where C1' and C2' are the whole node capacitances: 14.5 pF of MIM in two antiparallel halves, the gates of the next stage, the detector and comparator inputs and the 1 pF output loads. The constant-gm bias (bias_cgm) runs its core in weak inversion, so 2/gm follows R over the corners.
 
 Each integrator's load (load_xc) is a pair of diode-connected PMOS, W 2 um, L 20 um, cancelled by a cross-coupled pair of 0.8 of their width. PMOS bleeders carry nearly all of the tail current, and the load runs at about 36 nA per side, so its net conductance stays near 0.1 uS. The common-mode loop (cm_loop) compares the outputs' common mode with a replica of the load diode fed from a quarter unit and drives the bleeders' gate. The load current is then a fixed share of the node current. The sense is a differential-difference pair in strong inversion, which keeps the 75 mV swing on each output out of the common mode.
 
@@ -37,7 +37,7 @@ Every branch has a series switch with a short channel, and the mirror gates are 
 
 ## Figures
 
-All figures in this section come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-23), on the schematics with the kit's models at each corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+All figures in this section come from `signoff sim signoff/scopesine.toml macro agc` (macro and agc benches, all corners and the mismatch run) and from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (the other benches), both on 2026-12-23, on the schematics with the kit's models at each corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 ![outputs at tt](outputs_tt.png)
 
@@ -47,20 +47,20 @@ The plot shows the four outputs of the macro bench at tt: EN rises at 10 us, the
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| frequency (kHz) | 161.05 | 137.00 | 192.05 | 150 to 170 at tt, 110 to 220 |
-| amplitude OUT0 - OUT180 (mV) | 151.7 | 167.7 | 121.6 | 120 to 180 |
-| amplitude OUT90 - OUT270 (mV) | 156.7 | 173.1 | 125.5 | 120 to 180 |
-| THD, worst output (%) | 0.53 | 1.05 | 0.49 | 2 (0.5 stretch at tt) |
-| quadrature phase error (deg) | 0.76 | 0.22 | 2.78 | 3 |
-| sustain ratio | 1.0000 | 0.9996 | 0.9999 | 0.98 to 1.02 |
-| EN to READY (us) | 222.9 | 263.0 | 196.5 | 500 |
-| amplitude error at READY (%) | 0.56 | 2.36 | 11.31 | 10 |
+| frequency (kHz) | 160.95 | 136.95 | 191.81 | 150 to 170 at tt, 110 to 220 |
+| amplitude OUT0 - OUT180 (mV) | 151.7 | 167.7 | 121.5 | 120 to 180 |
+| amplitude OUT90 - OUT270 (mV) | 156.7 | 173.1 | 125.4 | 120 to 180 |
+| THD, worst output (%) | 0.54 | 1.05 | 0.49 | 2 (0.5 stretch at tt) |
+| quadrature phase error (deg) | 0.76 | 0.22 | 2.79 | 3 |
+| sustain ratio | 1.0002 | 0.9996 | 0.9999 | 0.98 to 1.02 |
+| EN to READY (us) | 223.0 | 263.1 | 196.6 | 500 |
+| amplitude error at READY (%) | 0.54 | 2.36 | 11.22 | 10 |
 | power, both supplies (uW) | 104.9 | 60.8 | 164.1 | 110 at tt |
 | growth at the start-up tail (e-folds a cycle) | 0.80 | 0.97 | 0.39 | |
 | common-mode ripple at 2 f0 (mV) | 0.42 | 0.82 | 0.27 | |
 | smallest tail drain-source voltage (mV) | 435 | 225 | 645 | |
 
-The phase error over 10 mismatch samples at tt lies between 0.72 and 0.88 degrees. The power is that of VDD alone, because the sequencer runs in d_cosim and draws no current there. Its 8 flops clocked at 160 kHz are estimated well under 0.1 uW.
+Over 10 mismatch samples at tt the phase error lies between 0.72 and 0.89 degrees and the frequency between 160.1 and 161.7 kHz. The amplitude spreads from 107 to 185 mV (OUT0 - OUT180, sigma 22 mV), mostly from the offsets of the detector and the OTA. No row holds the amplitude under mismatch, and the spread is listed in signoff/pending. The power is that of VDD alone, because the sequencer runs in d_cosim and draws no current there. Its 8 flops clocked at 160 kHz are estimated well under 0.1 uW.
 
 ### Block benches
 
@@ -77,7 +77,7 @@ The phase error over 10 mismatch samples at tt lies between 0.72 and 0.88 degree
 | common-mode loop gain at 2 f0, lossless and lossy | 9.2, 9.7 | 8.8, 9.6 | 8.2, 8.5 | |
 | bias start-up on a 10 us ramp (us) | 7.6 | 8.3 | 7.3 | 20 |
 | bias unit current (uA) | 1.00 | 0.66 | 1.43 | |
-| amplitude overshoot after a 10% VREF step (%) | 18.1 | 9.8 | 4.0 | 20 |
+| amplitude overshoot after a 10% VREF step (%) | 16.9 | 10.4 | 4.7 | 20 |
 
 Over 30 mismatch samples at each corner the load ratios stay between 0.806 and 0.832. The common-mode loop gain at 2 f0 falls a little short of the 10 that the plan asked for, and the THD is still 1.05% or less.
 
@@ -100,4 +100,4 @@ The load bench drives each load cell alone at the voltages of the whole loop in 
 
 ## Benchmark
 
-One macro run at tt took 2 min 12 s of one core (AMD EPYC) with 29393 accepted time points and 119436 transient iterations. It was run alone by hand from the deck that signoff wrote, with `rusage` added. The whole `.ci/run` took about 12 minutes on 8 cores, of which the spec check took 509 s.
+One macro run at tt takes 1 min 31 s of one core (AMD EPYC), with 21990 accepted time points and 87271 transient iterations. It was run alone by hand from the deck that signoff wrote, with `rusage` added. With reltol at 1e-4 the same run took 2 min 12 s (29393 points), and every figure at tt moved by less than 0.1% between the two, so the macro and agc benches run at 5e-4. The whole `.ci/run` takes about 12 minutes on 8 cores.

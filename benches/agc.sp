@@ -1,33 +1,11 @@
 scopesine amplitude loop: a 10% step of VREF once the amplitude has settled
 
-.include kit_tt.spice
-.include ../spice/scopesine.spice
-.param vdd=1.2 vddd=1.2
+.include macro_fixture.spice
 
-
-* supplies and inputs
-vsupply vdd 0 {vdd}
-vlogic vddd 0 {vddd}
-ven en_drive 0 pwl(0 0 10u 0 10.02u {vddd})
-ren en_drive en 1k
+* amplitude reference, through 10 kOhm
 vref_drive vref_src 0 pwl(0 0.251 450u 0.251 451u 0.2761)
 rref vref_src vref 10k
 
-xdut vdd vddd 0 en vref out0 out90 out180 out270 sq ready scopesine
-
-* loads: 1 pF on each output, logic inputs on SQ and READY
-cl0 out0 0 1p
-cl1 out90 0 1p
-cl2 out180 0 1p
-cl3 out270 0 1p
-csq sq 0 20f
-cready ready 0 100f
-
-* the circuit's own noise, as a seeded current into OUT0 over the first 100 us
-.include ../build/noise/macro_noise.spice
-
-* Gear against 'timestep too small'; reltol 5e-4 moved the figures at tt by under 0.1% from 1e-4
-.option method=gear reltol=5e-4
 .control
 set num_threads=1
 set wr_singlescale

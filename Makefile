@@ -33,7 +33,8 @@ include rtl/Makefile.inc
 rtl: $(RTL_COSIM)
 
 # Seeded noise into OUT0 over the first 100 us: 19 nA rms at 50 ns steps is a
-# density of 6 pA/rtHz, the input-referred current noise at OUT0 from .noise at tt.
+# density of 6 pA/rtHz, the current noise referred to OUT0 that .noise gave near
+# f0 for the two integrators at tt (with 1 uA ideal bias and the steering at its start-up end).
 noise: build/noise/macro_noise.spice
 
 build/noise/macro_noise.spice: analysis/noise_pwl.py build/venv/.done

@@ -45,7 +45,7 @@ The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run
 | common-mode loop phase margin, lossless | 45 deg | all | 67.0 deg (slow) | met |
 | common-mode loop phase margin, lossy | 45 deg | all | 48.4 deg (slow) | met |
 | bias start-up | 20 us | all | 8.3 us (slow) | met |
-| amplitude overshoot after a 10% VREF step | 20% | all | 16.9% (tt) | met |
+| amplitude overshoot after a 10% VREF step | 20% | all | 16.8% (tt) | met |
 | model frequency against transistors | 3% | all | not built | pending |
 | sequencer bench and reset test | 0 | tt | not built | pending |
 | sequencer flow: violations, setup and hold slack | 0 | tt | not built | pending |

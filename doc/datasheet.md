@@ -37,7 +37,7 @@ Every branch has a series switch with a short channel, and the mirror gates are 
 
 ## Figures
 
-All figures in this section come from `signoff sim signoff/scopesine.toml macro agc` (macro and agc benches, all corners and the mismatch run) and from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (the other benches), both on 2026-12-23, on the schematics with the kit's models at each corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+All figures in this section come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-23), except where a paragraph names another run. They are simulated on the schematics with the kit's models at each corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 ![outputs at tt](outputs_tt.png)
 
@@ -52,9 +52,9 @@ The plot shows the four outputs of the macro bench at tt: EN rises at 10 us, the
 | amplitude OUT90 - OUT270 (mV) | 156.7 | 173.1 | 125.4 | 120 to 180 |
 | THD, worst output (%) | 0.54 | 1.05 | 0.49 | 2 (0.5 stretch at tt) |
 | quadrature phase error (deg) | 0.76 | 0.22 | 2.79 | 3 |
-| sustain ratio | 1.0002 | 0.9996 | 0.9999 | 0.98 to 1.02 |
+| sustain ratio | 1.0003 | 0.9995 | 0.9996 | 0.98 to 1.02 |
 | EN to READY (us) | 223.0 | 263.1 | 196.6 | 500 |
-| amplitude error at READY (%) | 0.54 | 2.36 | 11.22 | 10 |
+| amplitude error at READY (%) | 0.56 | 2.36 | 11.23 | 10 |
 | power, both supplies (uW) | 104.9 | 60.8 | 164.1 | 110 at tt |
 | growth at the start-up tail (e-folds a cycle) | 0.80 | 0.97 | 0.39 | |
 | common-mode ripple at 2 f0 (mV) | 0.42 | 0.82 | 0.27 | |
@@ -77,7 +77,7 @@ Over 10 mismatch samples at tt the phase error lies between 0.72 and 0.89 degree
 | common-mode loop gain at 2 f0, lossless and lossy | 9.2, 9.7 | 8.8, 9.6 | 8.2, 8.5 | |
 | bias start-up on a 10 us ramp (us) | 7.6 | 8.3 | 7.3 | 20 |
 | bias unit current (uA) | 1.00 | 0.66 | 1.43 | |
-| amplitude overshoot after a 10% VREF step (%) | 16.9 | 10.4 | 4.7 | 20 |
+| amplitude overshoot after a 10% VREF step (%) | 16.8 | 10.5 | 4.5 | 20 |
 
 Over 30 mismatch samples at each corner the load ratios stay between 0.806 and 0.832. The common-mode loop gain at 2 f0 falls a little short of the 10 that the plan asked for, and the THD is still 1.05% or less.
 

@@ -1,6 +1,6 @@
 # Leaf cells
 
-Each leaf cell of scopesine is an xschem schematic here, with the kit's symbols from sg13g2_pr. Devices are joined by net labels on their pins, and the reason for each size stands in a text beside the device. `make netlists` writes build/xschem/CELL.spice with the kit's xschemrc.
+Each leaf cell of scopesine is an xschem schematic here, with the kit's symbols from sg13g2_pr. Devices are joined by net labels on their pins, and the reason for each size stands in a text beside the device. `make netlists` writes build/xschem/CELL.spice with the kit's xschemrc. The junction areas and perimeters of every MOSFET come from the kit's sg13_lv_nmos and sg13_lv_pmos wrappers, which compute as, ad, ps and pd from w and ng when they are left at zero.
 
 The first version of each schematic was written as text by a short throw-away script (Python for bias_cgm, comp_sq, peak_det and agc_ota, a shell helper for the loop cells) that places one device and the labels on its pins per line of a device list. Those scripts are not kept in the project. The .sch files are the source from then on, and later changes (for example the clamp and loop capacitor of agc_ota) were made in the schematics themselves.
 

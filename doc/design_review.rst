@@ -49,11 +49,11 @@ First review
    * - With the largest tail the tail keeps only 88 mV at the trough at slow.
      - high
      - The common mode sits at 0.62 V or above at slow and the steered tail is fixed.
-     - The macro bench prints vds_tail_min_mv (226 mV at slow).
+     - The macro bench prints vds_tail_min_mv (225 mV at slow).
    * - 33 macro runs of 5 minutes would take most of the CI time.
      - medium
      - Mismatch of the phase at typical only, noise over the first 100 us, 500 us runs at reltol 5e-4.
-     - One macro run at tt takes 1 min 31 s of one core (doc/datasheet.md), within the 2 minute aim. The whole .ci/run takes about 12 minutes on 8 cores.
+     - One macro run at tt takes 1 min 31 s of one core (doc/datasheet.md), within the 2 minute aim. The whole .ci/run takes about 8 minutes on 8 cores.
 
 Second review
 -------------

@@ -100,4 +100,4 @@ The load bench drives each load cell alone at the voltages of the whole loop in 
 
 ## Benchmark
 
-One macro run at tt takes 1 min 31 s of one core (AMD EPYC), with 21990 accepted time points and 87271 transient iterations. It was run alone by hand from the deck that signoff wrote, with `rusage` added. With reltol at 1e-4 the same run took 2 min 12 s (29393 points), and every figure at tt moved by less than 0.1% between the two, so the macro and agc benches run at 5e-4. The whole `.ci/run` takes about 12 minutes on 8 cores.
+One macro run at tt takes 1 min 31 s of one core (AMD EPYC), with 21990 accepted time points and 87271 transient iterations. It was run alone by hand from the deck that signoff wrote, with `rusage` added. With reltol at 1e-4 the same run took 2 min 12 s (29393 points), and every figure at tt moved by less than 0.1% between the two, so the macro and agc benches run at 5e-4. The whole `.ci/run` takes about 8 minutes on 8 cores.

@@ -13,7 +13,7 @@ from analysis import measure  # noqa: E402
 from analysis.measure import MeasurementError  # noqa: E402
 
 VECTORS = ["time", "out0", "out90", "out180", "out270", "sq", "ready", "en",
-           "i_vdd", "i_vddd", "vds_tail"]
+           "i_vdd", "i_vddd", "vds_tail", "vref", "vdet", "vctl", "vstr"]
 
 STEADY_CYCLES = 16
 
@@ -77,6 +77,8 @@ def figures(folder, vdd, vddd):
     ripple = max(measure.common_mode_ripple(t, vp, vn, f0, start, t_stop)
                  for vp, vn in ((out0, out180), (out90, out270)))
     vds_min = measure.minimum_over(t, wave["vds_tail"], start, t_stop)
+    detector_error = measure.mean_over(t, wave["vdet"] - wave["vref"], start, t_stop)
+    control_margin = measure.mean_over(t, wave["vstr"] - wave["vctl"], start, t_stop)
 
     results += [("freq_khz", f0 / 1e3), ("amp_i_mv", amp_i * 1e3), ("amp_q_mv", amp_q * 1e3),
                 ("thd_pct", thd), ("phase_err_deg", phase), ("sustain_ratio", sustain),
@@ -101,7 +103,8 @@ def figures(folder, vdd, vddd):
     else:
         results.append(("growth_per_cycle", growth))
 
-    results += [("cm2f0_mv", ripple * 1e3), ("vds_tail_min_mv", vds_min * 1e3)]
+    results += [("cm2f0_mv", ripple * 1e3), ("vds_tail_min_mv", vds_min * 1e3),
+                ("vdet_err_mv", detector_error * 1e3), ("vstr_vctl_mv", control_margin * 1e3)]
     return results, notes
 
 

@@ -13,6 +13,7 @@ set wr_vecnames
 save v(out0) v(out90) v(out180) v(out270) v(sq) v(ready) v(en) i(vsupply) i(vlogic)
 + v(xdut.xcore.xlossless.t3) v(xdut.xcore.xlossless.t4) v(xdut.xcore.xlossy.t11)
 + v(xdut.xcore.xlossy.t12) v(xdut.xcore.xlossy.t15) v(xdut.xcore.xlossy.t16)
++ v(vref) v(xdut.xcore.vdet) v(xdut.xcore.vctl) v(xdut.xcore.vstr)
 tran 100n 500u 0 100n
 let lossless_tail = (v(xdut.xcore.xlossless.t3) + v(xdut.xcore.xlossless.t4) - abs(v(xdut.xcore.xlossless.t3) - v(xdut.xcore.xlossless.t4))) / 2
 let lossy_tail = (v(xdut.xcore.xlossy.t11) + v(xdut.xcore.xlossy.t12) - abs(v(xdut.xcore.xlossy.t11) - v(xdut.xcore.xlossy.t12))) / 2
@@ -26,9 +27,13 @@ let out270 = v(out270)
 let sq = v(sq)
 let ready = v(ready)
 let en = v(en)
+let vref = v(vref)
+let vdet = v(xdut.xcore.vdet)
+let vctl = v(xdut.xcore.vctl)
+let vstr = v(xdut.xcore.vstr)
 let i_vdd = -i(vsupply)
 let i_vddd = -i(vlogic)
-wrdata macro.dat out0 out90 out180 out270 sq ready en i_vdd i_vddd vds_tail
+wrdata macro.dat out0 out90 out180 out270 sq ready en i_vdd i_vddd vds_tail vref vdet vctl vstr
 echo "t_en = 10e-6" > macro.cfg
 echo "t_stop = 500e-6" >> macro.cfg
 .endc

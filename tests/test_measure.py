@@ -372,6 +372,10 @@ def macro_run(folder, final=0.15, ready_at=251e-6, t_stop=640e-6):
     columns["i_vdd"] = np.where(t > t_en, 70e-6 + 2e-6 * np.cos(2 * theta), 0.0)
     columns["i_vddd"] = np.where(t > t_en, 0.5e-6, 0.0)
     columns["vds_tail"] = 0.2 + 0.05 * np.cos(theta)
+    columns["vref"] = np.full_like(t, 0.251)
+    columns["vdet"] = 0.2535 + 0.004 * np.cos(4 * theta)
+    columns["vctl"] = np.full_like(t, 0.31)
+    columns["vstr"] = np.full_like(t, 0.52)
     write_wrdata(folder / "macro.dat", columns)
     (folder / "macro.cfg").write_text(f"t_en = {t_en:.6e}\nt_stop = {t_stop:.6e}\n")
     return t_full
@@ -409,6 +413,8 @@ def test_post_macro_figures(macro_figures):
     assert figures["power_uw"] == pytest.approx(1.2 * 70.5, rel=1e-3)
     assert figures["cm2f0_mv"] == pytest.approx(0.525, rel=0.02)
     assert figures["vds_tail_min_mv"] == pytest.approx(150, rel=1e-3)
+    assert figures["vdet_err_mv"] == pytest.approx(2.5, abs=0.05)
+    assert figures["vstr_vctl_mv"] == pytest.approx(210, rel=1e-3)
     assert figures["growth_per_cycle"] == pytest.approx(0.25, rel=0.02)
 
 

@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias_cgm load_xc cm_loop integ_lossless integ_lossy peak_det agc_ota comp_sq
 PYTHON := build/venv/bin/python
 
-.PHONY: all netlists rtl noise venv test signoff plot check clean
+.PHONY: all netlists rtl noise venv test signoff plot check clean crossings mismatch
 
 all: venv netlists rtl noise
 
@@ -29,6 +29,8 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 include rtl/Makefile.inc
+include layout/layout.mk
+include layout/rules.mk
 
 rtl: $(RTL_COSIM)
 
@@ -59,3 +61,18 @@ plot: all
 
 check: test
 	bash .ci/run
+
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges
+CROSSING_BENCHES := bias load cm integ_lossless integ_lossy detector ota comp pd
+CROSSING_CORNERS := ff_low_hot,ss_cold_passives_bcs,ff_hot_passives_wcs,ss_low_hot
+crossings: all
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	    > build/crossings/$$bench.log 2>&1; status=$$?; cat build/crossings/$$bench.log; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# Outside CI: the macro's fixed-seed mismatch run at slow and fast
+mismatch: all
+	signoff sim signoff/scopesine.toml macro --corner slow,fast --samples 10 | tee build/mismatch.log

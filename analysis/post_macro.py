@@ -103,6 +103,23 @@ def figures(folder, vdd, vddd):
     else:
         results.append(("growth_per_cycle", growth))
 
+    # control during the growth: from 1 mV to a fifth of the final amplitude
+    try:
+        times, amplitudes = measure.envelope(t, out0, out180)
+        rising = np.nonzero((amplitudes >= GROWTH_LOW) & (amplitudes <= GROWTH_HIGH_SHARE * amp_i))[0]
+        if rising.size == 0:
+            raise MeasurementError("the envelope has no cycle between 1 mV and a fifth of its final amplitude")
+        first_high = np.nonzero(amplitudes > GROWTH_HIGH_SHARE * amp_i)[0]
+        if first_high.size:
+            rising = rising[rising < first_high[0]]
+        if rising.size == 0:
+            raise MeasurementError("the envelope jumps past a fifth of its final amplitude in one cycle")
+        start_margin = measure.mean_over(t, wave["vstr"] - wave["vctl"], times[rising[0]], times[rising[-1]])
+    except MeasurementError as error:
+        notes.append(f"vstr_vctl_start_mv left out: {error}")
+    else:
+        results.append(("vstr_vctl_start_mv", start_margin * 1e3))
+
     results += [("cm2f0_mv", ripple * 1e3), ("vds_tail_min_mv", vds_min * 1e3),
                 ("vdet_err_mv", detector_error * 1e3), ("vstr_vctl_mv", control_margin * 1e3)]
     return results, notes

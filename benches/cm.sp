@@ -7,9 +7,11 @@ vsupply vdd 0 {vdd}
 xbias vdd 0 vdd bias_ok ib_ll ib_ly ib_pk ib_ota ib_cmp bias_cgm
 cok bias_ok 0 20f
 
-* the loop, with the amplitude control held at the middle of its range
+* The loop with the steering at the end that gives M13, M14 no current. The dummy pair then takes
+* the same tail, so each output carries its running common-mode current, and the cross-coupled pair
+* cannot latch the DC operating point.
 xlossless vdd 0 vdd ib_ll out0 out180 out90 out270 cma_ll cmb_ll integ_lossless
-xlossy vdd 0 vdd ib_ly out0 out180 out90 out270 vstr vstr vcm cma_ly cmb_ly integ_lossy
+xlossy vdd 0 vdd ib_ly out0 out180 out90 out270 vdd vstr vcm cma_ly cmb_ly integ_lossy
 xdetector vdd 0 vdd ib_pk out0 out90 out180 out270 vcm vdet peak_det
 xsquarer vdd 0 vdd ib_cmp out0 out180 sq comp_sq
 cdet vdet 0 100f

@@ -17,6 +17,20 @@ cl1 out90 0 1p
 cl2 out180 0 1p
 cl3 out270 0 1p
 
+* The outputs of each integrator are held together for DC, so the loop can neither oscillate nor
+* latch while ngspice looks for its operating point, which is the middle of the swing. The offsets of
+* mismatch are carried by these sources in place of a few mV across the outputs. In runs without
+* them, in the samples where those converged, the ratios differed by 5e-4 at most.
+vdc_v1 out0 out180 0
+vdc_v2 out90 out270 0
+
+* Start the bias cell in its running state. Newton still fails in about one run in six, mostly at
+* slow under mismatch, and ngspice then takes its transient fallback, which here cannot oscillate
+* and leaves only the amplitude control unsettled. Where the same sample converged in one run and
+* fell back in another (this bench with and without KLU, 30 samples at each corner), the ratios
+* agreed within 3e-4, against 2e-6 where both converged.
+.nodeset v(xbias.gate_n)=0.2 v(xbias.gate_p)={vdd-0.45}
+
 * The copies follow those voltages, with a test source in series on each side.
 ella lla0 0 out90 0 1
 ellb llb0 0 out270 0 1
@@ -29,29 +43,30 @@ vtya lya0 lya dc 0 ac 1
 vtyb lyb0 lyb dc 0 ac 0
 xload_lossy vdd lya lyb load_xc
 
-.option method=gear reltol=1e-4 noopiter gminsteps=100
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
+* 1 kHz, so that gate capacitance stays out of the real parts
+ac lin 1 1k 1k
 * gm_x over gm_d of each load from the operating point, for the datasheet
-op
 let gmx_gmd_lossless = @n.xload_lossless.xm6.nsg13_lv_pmos[gm] / @n.xload_lossless.xm5.nsg13_lv_pmos[gm]
 let gmx_gmd_lossy = @n.xload_lossy.xm6.nsg13_lv_pmos[gm] / @n.xload_lossy.xm5.nsg13_lv_pmos[gm]
 print gmx_gmd_lossless gmx_gmd_lossy
-* 1 kHz, so that gate capacitance stays out of the real parts
-ac lin 1 1k 1k
-let lla_a = real(i(vtla)) 
-let llb_a = -real(i(vtlb))
-let lya_a = real(i(vtya))
-let lyb_a = -real(i(vtyb))
+* Every vector names its analysis, so that a second analysis that fails stops the deck in place of
+* reusing the currents of the first.
+let lla_a = real(ac1.i(vtla))
+let llb_a = -real(ac1.i(vtlb))
+let lya_a = real(ac1.i(vtya))
+let lyb_a = -real(ac1.i(vtyb))
 alter vtla acmag = 0
 alter vtlb acmag = 1
 alter vtya acmag = 0
 alter vtyb acmag = 1
 ac lin 1 1k 1k
-let llb_b = real(i(vtlb))
-let lla_b = -real(i(vtla))
-let lyb_b = real(i(vtyb))
-let lya_b = -real(i(vtya))
+let llb_b = real(ac2.i(vtlb))
+let lla_b = -real(ac2.i(vtla))
+let lyb_b = real(ac2.i(vtyb))
+let lya_b = -real(ac2.i(vtya))
 * driven side: gm_d plus the load's gds; other side: gm_x
 let ratio_a = abs(ac1.llb_a) / abs(ac1.lla_a)
 let ratio_b = abs(lla_b) / abs(llb_b)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was read against the requirements by working concrete cases through it, and a second set of cases was found later by reading the plan and the specification. No simulation was run for either. The table keeps each finding with its failing case, its severity, what was done, and the test or run that covers it now. Figures in it come from the signoff run of .ci/run on 2026-12-23, recorded in doc/datasheet.md.
+Before design work the plan was read against the requirements by working concrete cases through it, and a second set of cases was found later by reading the plan and the specification. No simulation was run for either. The table keeps each finding with its failing case, its severity, what was done, and the test or run that covers it now. Figures in it come from the signoff run of .ci/run named in the datasheet (Figures).
 
 First review
 ------------
@@ -16,7 +16,7 @@ First review
      - Test or run
    * - The square-law loads draw a common-mode current at 2 f0, which moves the common mode and gives 12 to 33% second harmonic on each output.
      - high
-     - A common-mode loop per integrator drives the bleeders from a differential-difference sense in strong inversion (cm_loop). The first cut in weak inversion gave 20% second harmonic, see doc/failures/cm_loop-second-harmonic.md.
+     - A common-mode loop per integrator drives the bleeders from a differential-difference sense in strong inversion (cm_loop). The first cut in weak inversion gave 20% second harmonic (failure note on the cm_loop second harmonic).
      - Row thd at every corner; the macro bench prints cm2f0_mv; rows cm_lossless_stability and cm_lossy_stability (cm bench), which also prints the loop gain at 2 f0.
    * - With split tails the pair gives 1/(R + 2/gm), and the 1 pF loads add to C, so typical lands at 143 to 147 kHz.
      - medium
@@ -32,7 +32,7 @@ First review
      - The steer bench sweeps VCTL over 0 to 0.8 V and prints the spread of the lossy load current: 11% (tt), 30% (slow), 12% (fast). Rows sustained, amp_i, amp_q at slow cover the consequence.
    * - The load current is the difference of two mirrors, and 3% of mirror error is the whole load current.
      - high
-     - The common-mode loop holds the common mode at a replica of the load, so the load current is a fixed share. The tails ran 19% above their width ratio, which starved the load in the first run, see doc/failures/integ-load-starved.md.
+     - The common-mode loop holds the common mode at a replica of the load, so the load current is a fixed share. The tails ran 19% above their width ratio, which starved the load in the first run (failure note on the starved load).
      - Macro bench at every corner; load rows with 30 mismatch samples.
    * - The amplitude loop has two integrators and a detector pole: phase margin under 10 degrees, 50 to 85% overshoot, wind-up through the growth.
      - high
@@ -53,7 +53,7 @@ First review
    * - 33 macro runs of 5 minutes would take most of the CI time.
      - medium
      - Mismatch of the phase at typical only, noise over the first 100 us, 500 us runs at reltol 5e-4.
-     - One macro run at tt takes 1 min 31 s of one core (doc/datasheet.md), within the 2 minute aim. The whole .ci/run takes about 8 minutes on 8 cores.
+     - The datasheet (Benchmark) records the CPU time of one macro run against the 2 minute aim. The whole .ci/run takes about 8 minutes on 8 cores.
 
 Second review
 -------------

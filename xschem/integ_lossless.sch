@@ -47,17 +47,17 @@ T {27 k with CG: lag that cancels the loss of V2} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RGB w=1e-6 l=104e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l27 lab=V1B}
 C {lab_pin.sym} 400 30 0 0 {name=l28 lab=G1B}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CG model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CG model=cap_cmim w=21.3e-6 l=21.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l29 lab=G1A}
 C {lab_pin.sym} 600 30 0 0 {name=l30 lab=G1B}
-T {0.94 pF} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M1 l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.68 pF: with the gate capacitance of M1, M2 the lag centres the phase error over the corners} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M1 l=4u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l31 lab=V2B}
 C {lab_pin.sym} 220 230 0 0 {name=l32 lab=S1A}
 C {lab_pin.sym} 180 200 0 0 {name=l33 lab=G1A}
 C {lab_pin.sym} 220 200 0 0 {name=l34 lab=VSS}
-T {weak inversion at 8 uA, gm about 10/R1} 240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M2 l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 4 um for a lower output conductance at V2, W/L 20 near weak inversion at 7 uA} 240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M2 l=4u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l35 lab=V2A}
 C {lab_pin.sym} 420 230 0 0 {name=l36 lab=S1B}
 C {lab_pin.sym} 380 200 0 0 {name=l37 lab=G1B}
@@ -78,29 +78,29 @@ C {lab_pin.sym} 420 370 0 0 {name=l45 lab=S1B}
 C {lab_pin.sym} 420 430 0 0 {name=l46 lab=T4}
 C {lab_pin.sym} 380 400 0 0 {name=l47 lab=EN}
 C {lab_pin.sym} 420 400 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M3 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M3 l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l49 lab=T3}
 C {lab_pin.sym} 220 630 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 180 600 0 0 {name=l51 lab=IB}
 C {lab_pin.sym} 220 600 0 0 {name=l52 lab=VSS}
-T {8 units} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M4 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 units} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M4 l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l53 lab=T4}
 C {lab_pin.sym} 420 630 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 380 600 0 0 {name=l55 lab=IB}
 C {lab_pin.sym} 420 600 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MX1 l=2u w=9.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MX1 l=2u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l57 lab=V2A}
 C {lab_pin.sym} 820 -30 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l59 lab=VBL}
 C {lab_pin.sym} 820 0 0 0 {name=l60 lab=VDD}
 T {bleeder, carries the tail less the load} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MX2 l=2u w=9.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MX2 l=2u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l61 lab=V2B}
 C {lab_pin.sym} 1020 -30 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l63 lab=VBL}
 C {lab_pin.sym} 1020 0 0 0 {name=l64 lab=VDD}
-T {9.4/2 of MPD: the tails run about 18% above 8 units at their Vds} 1040 40 0 0 0.2 0.2 {}
+T {7/2 of MPD: the tails run about 20% above 6 units at their Vds} 1040 40 0 0 0.2 0.2 {}
 C {load_xc.sym} 1000 300 0 0 {name=XL}
 C {lab_pin.sym} 1000 240 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 920 300 0 0 {name=l66 lab=V2A}
@@ -113,11 +113,11 @@ C {lab_pin.sym} 1320 300 0 0 {name=l71 lab=IB}
 C {lab_pin.sym} 1320 320 0 0 {name=l72 lab=CMA}
 C {lab_pin.sym} 1320 340 0 0 {name=l73 lab=CMB}
 C {lab_pin.sym} 1320 360 0 0 {name=l74 lab=VBL}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C1A model=cap_cmim w=69.4e-6 l=69.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C1A model=cap_cmim w=68.1e-6 l=68.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l75 lab=V2A}
 C {lab_pin.sym} 800 630 0 0 {name=l76 lab=V2B}
-T {C1 in two antiparallel halves, 7.3 pF each} 840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C1B model=cap_cmim w=69.4e-6 l=69.4e-6 m=1 spiceprefix=X}
+T {C1 in two antiparallel halves, 7.0 pF each} 840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C1B model=cap_cmim w=68.1e-6 l=68.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l77 lab=V2B}
 C {lab_pin.sym} 1000 630 0 0 {name=l78 lab=V2A}
 T {halves balance the bottom-plate parasitic} 1040 640 0 0 0.2 0.2 {}

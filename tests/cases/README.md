@@ -11,3 +11,5 @@
 | garbled.dat | one number of out0 holds an `x` |
 | ragged.dat | one row lacks its out180 field |
 | backwards.dat | two rows swapped, so time steps back |
+
+`not_a_layout.gds` is a few lines of text under a GDS name, which the kit-rule script must refuse. The layouts that its other tests judge are drawn by the tests themselves in a temporary folder.

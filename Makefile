@@ -53,11 +53,11 @@ signoff: all
 clean:
 	rm -rf build
 
-# the macro at typical, and the plot of its outputs for the datasheet
-plot: all
+# the macro at typical with the extracted integrators, and the plot of its outputs for the datasheet
+plot: all layout
 	signoff sim signoff/scopesine.toml macro --corner tt --samples 0
 	$(PYTHON) analysis/plot_outputs.py build/signoff/scopesine.sim.macro/spec/macro/tt \
-	  --out doc/outputs_tt.png --title "scopesine at tt, 1.2 V, 27 C (schematic, signoff sim macro --corner tt)"
+	  --out doc/outputs_tt.png --title "scopesine at tt, 1.2 V, 27 C (extracted integrators, signoff sim macro --corner tt)"
 
 check: test
 	bash .ci/run
@@ -73,6 +73,8 @@ crossings: all
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-# Outside CI: the macro's fixed-seed mismatch run at slow and fast
-mismatch: all
-	signoff sim signoff/scopesine.toml macro --corner slow,fast --samples 10 | tee build/mismatch.log
+# Outside CI: the macro's fixed-seed mismatch run, 10 samples at tt, slow and fast
+# (the sample count of the mismatch rows)
+mismatch: all layout
+	@mkdir -p build
+	set -o pipefail; signoff sim signoff/scopesine.toml macro --corner tt,slow,fast | tee build/mismatch.log

@@ -389,17 +389,38 @@ proc lay::pattern {n} {
     return [concat $half $middle [lreverse $half]]
 }
 
+# Marks two devices as placed and returns their model, w, l and finger
+# count, which must be the same for both
+proc lay::matched {a b} {
+    mark $a
+    mark $b
+    set size [finger $a]
+    if {[finger $b] ne $size} {
+        error "$a and $b differ in size"
+    }
+    return $size
+}
+
+# load_xc (the diode pair and the cross-coupled pair, each in one diffusion)
+# and the replica of its diode in cm_loop, the same in both integrators
+proc lay::load_rows {} {
+    row_begin load_diode
+    interdigit L.M5 L.M8
+    row_end
+    row_begin load_cross
+    interdigit L.M6 L.M7
+    row_end
+    row_begin replica
+    single CM.MR
+    row_end
+}
+
 # Common-centroid pair of separate units of two fingers (source, drain,
 # source), or of one where the count asks for it, with a dummy unit tied to
 # the supply at each end
 proc lay::centroid {a b} {
     variable row
-    mark $a
-    mark $b
-    lassign [finger $a] model w l ng
-    if {[finger $b] ne [list $model $w $l $ng]} {
-        error "$a and $b differ in size"
-    }
+    lassign [matched $a $b] model w l ng
     set unit [expr {$ng % 4 == 0 ? 2 : 1}]
     set n [/ $ng $unit]
     set supply [supply_of $a]
@@ -439,12 +460,7 @@ proc lay::centroid {a b} {
 # instead (drain, A, source, B, drain).
 proc lay::interdigit {a b} {
     variable row
-    mark $a
-    mark $b
-    lassign [finger $a] model w l ng
-    if {[finger $b] ne [list $model $w $l $ng]} {
-        error "$a and $b differ in size"
-    }
+    lassign [matched $a $b] model w l ng
     set source [net $a s]
     if {[net $b s] ne $source} {
         error "$a and $b have no common source"

@@ -34,18 +34,8 @@ lay::interdigit MX1 MX2
 lay::chain {MI1 CM.MPD CM.MPU}
 lay::row_end
 
-# load_xc: the diode pair and the cross-coupled pair, each in one diffusion
-lay::row_begin load_diode
-lay::interdigit L.M5 L.M8
-lay::row_end
-
-lay::row_begin load_cross
-lay::interdigit L.M6 L.M7
-lay::row_end
-
-lay::row_begin replica
-lay::single CM.MR
-lay::row_end
+# load_xc and the replica of its diode in cm_loop
+lay::load_rows
 
 lay::row_begin caps -center CG -gap 4.0
 lay::capacitor C1A

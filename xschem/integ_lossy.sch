@@ -204,12 +204,12 @@ C {lab_pin.sym} 2220 -30 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 2180 0 0 0 {name=l134 lab=PB}
 C {lab_pin.sym} 2220 0 0 0 {name=l135 lab=VDD}
 T {1 uA into the reference diode} 2240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MST l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MST l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 0 {name=l136 lab=VSTR}
 C {lab_pin.sym} 2220 430 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 2180 400 0 0 {name=l138 lab=VSTR}
 C {lab_pin.sym} 2220 400 0 0 {name=l139 lab=VSS}
-T {VSTR, the steering reference, long so that VCTL stays in the OTA output range} 2240 440 0 0 0.2 0.2 {}
+T {VSTR, the steering reference: W/L 0.5 puts it at 0.30 to 0.38 V, so that the steering source MPS keeps 0.12 V or more at 1.08 V, -40 C once VCTL passes VSTR} 2240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R4A w=1e-6 l=144e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l140 lab=V1A}
 C {lab_pin.sym} 0 830 0 0 {name=l141 lab=VCM}

@@ -23,57 +23,61 @@ The frequency follows f0 = 1/(2 pi sqrt(C1' C2' (R1 + 2/gm1)(R2 + 2/gm9))), with
 
 ## Results
 
-The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-23), which ended SIGNOFF OPEN. Every figure is from the schematics in ngspice with the kit's models. No block is drawn yet, so no figure is from an extracted layout. Worst means the worst corner of the row.
+The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (@CIDATE@), which ended SIGNOFF OPEN with only the items of signoff/pending failing. Both integrators are drawn, and every bench that instantiates them simulates their extraction; the bias cell, detector, amplitude OTA and comparator are simulated from their schematics, in ngspice with the kit's models. The Source column says which. Worst means the worst corner of the row, or the worst sample for the rows with mismatch samples.
 
-| Figure | Limit | Corners | Worst | Status |
-|---|---|---|---|---|
-| frequency at typical | 150 to 170 kHz | tt | 161.0 kHz | met |
-| frequency at every corner | 110 to 220 kHz | tt, slow, fast | 137.0 kHz (slow), 191.8 kHz (fast) | met |
-| sustain ratio | 0.98 to 1.02 | all | 0.9996 (slow) | met |
-| amplitude OUT0 - OUT180 | 120 to 180 mV | all | 121.5 mV (fast), 167.7 mV (slow) | met |
-| amplitude OUT90 - OUT270 | 120 to 180 mV | all | 125.4 mV (fast), 173.1 mV (slow) | met |
-| THD, worst output | 2% | all | 1.05% (slow) | met |
-| THD at typical (stretch) | 0.5% | tt | 0.54% | missed, gates nothing |
-| quadrature phase error | 3 deg | all | 2.79 deg (fast) | met |
-| phase error, 10 mismatch samples | 3 deg | tt | 0.89 deg | met |
-| EN to READY | 500 us | all | 263 us (slow) | met |
-| amplitude error at READY | 10% | all | 11.2% (fast) | pending |
-| running power | 110 uW | tt | 104.9 uW | met |
-| power-down current | 1 uA | fast | 0.152 uA | met |
-| load ratio, lossless and lossy | 0.9 | all | 0.816 | met |
-| load ratio, 30 mismatch samples | 0.9 | all | 0.832 (slow) | met |
-| common-mode loop phase margin, lossless | 45 deg | all | 67.0 deg (slow) | met |
-| common-mode loop phase margin, lossy | 45 deg | all | 48.4 deg (slow) | met |
-| bias start-up | 20 us | all | 8.3 us (slow) | met |
-| amplitude overshoot after a 10% VREF step | 20% | all | 16.8% (tt) | met |
-| model frequency against transistors | 3% | all | not built | pending |
-| sequencer bench and reset test | 0 | tt | not built | pending |
-| sequencer flow: violations, setup and hold slack | 0 | tt | not built | pending |
+| Figure | Limit | Corners | Worst | Source | Status |
+|---|---|---|---|---|---|
+| frequency at typical | 150 to 170 kHz | tt | 160.1 kHz | extracted | met |
+| frequency at every corner | 110 to 220 kHz | tt, slow, fast | 135.7 kHz (slow), 190.8 kHz (fast) | extracted | met |
+| sustain ratio | 0.98 to 1.02 | all | 0.9987 (slow) | extracted | met |
+| amplitude OUT0 - OUT180 | 120 to 180 mV | all | 144.6 mV (fast) | extracted | met |
+| amplitude OUT90 - OUT270 | 120 to 180 mV | all | 144.5 mV (fast) | extracted | met |
+| amplitude, 10 mismatch samples (project's row) | 120 to 180 mV | tt | 141.1 mV (OUT90 - OUT270), 159.2 mV (OUT0 - OUT180) | extracted | met |
+| THD, worst output | 2% | all | 0.89% (fast) | extracted | met |
+| THD at typical (stretch) | 0.5% | tt | 0.44% | extracted | met |
+| quadrature phase error | 3 deg | all | 1.19 deg (fast) | extracted | met |
+| phase error, 10 mismatch samples | 3 deg | tt | 0.46 deg | extracted | met |
+| EN to READY | 500 us | all | 255 us (slow) | extracted | met |
+| amplitude error at READY | 10% | all | 4.2% (tt) | extracted | met |
+| running power | 110 uW | tt | 104.5 uW | extracted | met |
+| power-down current | 1 uA | fast | 0.209 uA | extracted | met |
+| load ratio, lossless and lossy | 0.9 | all | 0.824 (fast) | extracted | met |
+| load ratio, 30 mismatch samples | 0.9 | all | 0.844 (slow) | extracted | met |
+| common-mode loop phase margin, lossless | 45 deg | all | 76.2 deg (slow) | extracted | met |
+| common-mode loop phase margin, lossy | 45 deg | all | 55.5 deg (slow) | extracted | met |
+| bias start-up | 20 us | all | 8.3 us (slow) | schematic | met |
+| amplitude overshoot after a 10% VREF step | 20% | all | 12.0% (slow) | extracted | met |
+| unity-gain frequency of integ_lossless (own configuration) | 110 to 220 kHz | all | 136.8 kHz (slow), 192.4 kHz (fast) | extracted | met |
+| unity-gain frequency of integ_lossy (own configuration) | 110 to 220 kHz | all | 138.2 kHz (slow), 194.2 kHz (fast) | extracted | met |
+| model frequency against transistors | 3% | all | not built | | pending |
+| sequencer bench and reset test | 0 | tt | not built | | pending |
+| sequencer flow: violations, setup and hold slack | 0 | tt | not built | | pending |
 
-signoff/pending lists every open item with its reason, and also what is not built yet: the model, the sequencer's own bench and flow, the layouts of both integrators with the extracted loop, and the planted faults.
+signoff/pending lists every open item with its reason: the model, the sequencer's own bench and flow and their planted faults are not built yet, and four figures that no row holds stand there with their values. `signoff run signoff/integ_lossless.toml` and `signoff run signoff/integ_lossy.toml` sign off each drawn integrator on its own (DRC, LVS, extraction and its unity-gain frequency), and both end SIGNOFF PASS. doc/datasheet.md gives every figure at each corner, the mismatch spreads at tt, slow and fast, and the corner crossings.
 
 ## Set-up
 
-The machine image provides ngspice, xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT. The project also needs `signoff`, the sign-off command installed on the machine, which runs every bench at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
+The machine image provides ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT. The project also needs `signoff`, the sign-off command installed on the machine, which runs every bench at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
 Two commands cover the work:
 
 ```
-make plot     # runs the macro at tt and draws doc/outputs_tt.png
-make check    # runs the tests (make test) and then .ci/run, which signs off every configuration
+make test     # the tests of the measurements and of the layout rule script (pytest)
+make check    # make test, then .ci/run, which builds everything and signs off every configuration
 ```
 
-`make test` runs the Python tests of the measurements (pytest). `make all` builds the Python environment, the schematic netlists, the sequencer for d_cosim and the seeded noise source.
+`make all` builds the Python environment, the schematic netlists, the sequencer for d_cosim and the seeded noise source; `make layout` draws both integrators into build/layout/ and `make rules` measures LU.b and the wide-metal spacing on them. Outside CI, `make plot` runs the macro at tt and draws doc/outputs_tt.png, `make layout-plot` draws the layout pictures, `make mismatch` runs the macro's 10 mismatch samples at tt, slow and fast, and `make crossings` runs each block's bench at the crossings of the specification's ranges.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (xschem schematics) |
+| xschem/ | leaf cells (xschem schematics); xschem/gen/ types out agc_ota and peak_det |
+| layout/ | Magic Tcl scripts that draw both integrators, and the rules of our own layout checks |
 | spice/ | scopesine_core and scopesine, hand-written SPICE above the leaf cells |
 | rtl/ | the wake-up sequencer (SystemVerilog) and its d_cosim wrapper |
 | benches/ | ngspice decks, one per bench |
-| analysis/ | measurements (numpy, scipy), the benches' post scripts, the noise source, the plot |
-| signoff/ | the configuration, the locked limits and the list of open items |
-| tests/ | tests of the measurements, with their own inputs in tests/cases/ |
+| analysis/ | measurements (numpy, scipy), the benches' post scripts, the noise source, the plot, the kit-rule measurement on GDS (KLayout) |
+| signoff/ | the configurations of the macro and of each drawn integrator, the locked limits and the list of open items |
+| tests/ | tests of the measurements and of the layout rule script, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, notes on design failures |

@@ -1,6 +1,8 @@
 # scopesine datasheet
 
-scopesine gives four sine outputs in quadrature near 160 kHz for the excitation path of an impedance sensor. The loop is a lossless and a lossy integrator built from source-degenerated NMOS pairs on cancelled PMOS loads, after the compact four-phase oscillator of the reference paper ("A compact CMOS realisation of a four-phase quadrature active-RC sinusoidal oscillator with single-resistance-controlled tuning", section 2). An amplitude loop holds the differential peak at 150 mV, a comparator squares OUT0, and a small sequencer raises READY once 32 cycles have been counted after the bias is up. Every figure below is from the schematics in ngspice (no block is drawn yet), and each table names the run that made it.
+scopesine gives four sine outputs in quadrature near 160 kHz for the excitation path of an impedance sensor, on IHP SG13G2 with sg13_lv devices. The loop is a lossless and a lossy integrator built from source-degenerated NMOS pairs on cancelled PMOS loads, after the compact four-phase oscillator of the reference paper ("A compact CMOS realisation of a four-phase quadrature active-RC sinusoidal oscillator with single-resistance-controlled tuning", section 2). An amplitude loop holds the differential peak at 150 mV, a comparator squares OUT0, and a small sequencer raises READY once 32 cycles have been counted after the bias is up.
+
+Both integrators are drawn in Magic (layout/), and every bench that instantiates them simulates their extraction. The bias cell, detector, amplitude OTA and comparator are simulated from their schematics. Each table says which of the two a figure comes from and names the run that made it. The Verilog-A model of the loop is not built yet.
 
 ## Ports
 
@@ -15,89 +17,215 @@ scopesine gives four sine outputs in quadrature near 160 kHz for the excitation 
 | SQ | output | square wave of OUT0 against OUT180, low in power-down |
 | READY | output | high once 32 SQ cycles have been counted after EN and BIAS_OK |
 
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| VDD, VDDD | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| load on each output | 1 pF |
+| VREF | 0.251 V, for 150 mV differential peak |
+
+The corners of the specification are tt (1.2 V, 27 C, typical devices and passives), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs). Mismatch runs use the kit's statistical models with fixed seeds.
+
 ## How it works
 
-The lossless integrator (integ_lossless) turns the lossy integrator's output V1 (OUT0, OUT180) into a current through M1, M2 with R1 = 50 kOhm between their split tails, and integrates it on C1 across V2 (OUT90, OUT270). Its transconductance is 1/(R1 + 2/gm), with gm near 10/R1 from 8 units of the bias current. The lossy integrator (integ_lossy) does the same from V2 back onto C2 across V1, with R4 = 104 kOhm across C2 as its loss and the cross-coupled pair M13, M14 with R3 = 50 kOhm as a negative conductance 1/(R3 + 2/gm13). So the loop runs at
+```
+            IB_LL                       IB_LY
+  +------------------+   V2 (OUT90/270) +------------------+
+  | integ_lossless   |----------------->| integ_lossy      |
+  | M1,M2 + R1, C1   |                  | M9,M10 + R2, C2  |
+  | load_xc, cm_loop |<-----------------| M13,M14 + R3, R4 |
+  +------------------+   V1 (OUT0/180)  | dummy, steering  |
+           ^                  |         +------------------+
+           |                  |            ^ VCTL     | VSTR
+  +--------+-------+     +----v-----+   +--+------+   |
+  | bias_cgm       |     | peak_det |-->| agc_ota |<--+-- VREF
+  | constant gm    |     +----------+   +---------+
+  +--+---------+---+     +----------+
+     | BIAS_OK |  EN     | comp_sq  |-- SQ --> seq (RTL) --> READY
+     +---------+---------+----------+
+```
+
+The lossless integrator (integ_lossless) turns the lossy integrator's output V1 (OUT0, OUT180) into a current through M1, M2 with R1 = 50 kOhm between their split tails, and integrates it on C1 across V2 (OUT90, OUT270). Its transconductance is 1/(R1 + 2/gm), with each tail at 6 units of the bias current. The lossy integrator (integ_lossy) does the same from V2 back onto C2 across V1, with R4 = 75 kOhm across C2 as its loss and the cross-coupled pair M13, M14 with R3 = 45 kOhm between their tails as a negative conductance 1/(R3 + 2/gm13). So the loop runs at
 
     f0 = 1 / (2 pi sqrt(C1' C2' (R1 + 2/gm1) (R2 + 2/gm9)))
 
-where C1' and C2' are the whole node capacitances: 14.5 pF of MIM in two antiparallel halves, the gates of the next stage, the detector and comparator inputs and the 1 pF output loads. The constant-gm bias (bias_cgm) runs its core in weak inversion, so 2/gm follows R over the corners.
+where C1' and C2' are the whole node capacitances: two antiparallel halves of cap_cmim, the gates of the next stage, the detector and comparator inputs, the wiring of the layout and the 1 pF output loads, 13.7 to 16.5 pF over the corners. The constant-gm bias (bias_cgm) runs its core in weak inversion, so 2/gm follows R over the corners. C1 is a little larger than C2 because V1 carries more of the fixed loads, which keeps the two amplitudes within 1% of each other.
 
-Each integrator's load (load_xc) is a pair of diode-connected PMOS, W 2 um, L 20 um, cancelled by a cross-coupled pair of 0.8 of their width. PMOS bleeders carry nearly all of the tail current, and the load runs at about 36 nA per side, so its net conductance stays near 0.1 uS. The common-mode loop (cm_loop) compares the outputs' common mode with a replica of the load diode fed from a quarter unit and drives the bleeders' gate. The load current is then a fixed share of the node current. The sense is a differential-difference pair in strong inversion, which keeps the 75 mV swing on each output out of the common mode.
+Each integrator's load (load_xc) is a pair of diode-connected PMOS, W 1 um, L 30 um, cancelled by a cross-coupled pair of 0.8 of their width. PMOS bleeders carry nearly all of the tail current, and the load runs at about 12 nA per side. In weak inversion each side draws a 2 f0 current about as large as its DC current, so the small share keeps the second harmonic down. The common-mode loop (cm_loop) compares the outputs' common mode with a replica of the load diode and drives the bleeders' gate, so the load current stays a fixed share of the node current.
 
-The conductance left at V2 (about 1.7 uS a node, mostly the output conductance of M1, M2 and the bleeders) would make V2 lag V1 by less than 90 degrees. We cancel it with a lag in front of M1, M2: 27 kOhm in series with each gate and 0.94 pF between the gates. Both the error and the lag follow R times C, so the cancellation holds over the corners.
+The pairs M1, M2 and M9, M10 are L 4 um, which lowers the drain conductance at V1 and V2. The conductance left at V2 would make V2 lag V1 by less than 90 degrees. A lag in front of M1, M2 cancels most of it: 27 kOhm in series with each gate and a capacitor between the gates. The lag follows R times C, while the error grows with temperature, so the lag is set to centre the error between slow and fast.
 
-The amplitude loop steers a fixed 2 uA between the M13, M14 tails (4 times) and a dummy pair (8 times) whose gates sit on the common mode and whose drains land on V1, so the DC current into V1 does not move with the control. The peak detector (peak_det) rectifies all four outputs onto one node and compares it with a replica follower on the common mode, giving VDET = 5 (X - Y). The five-transistor OTA (agc_ota) compares VDET with VREF and drives its output current into 1.49 MOhm in series with 19.6 pF (zero at 5.4 kHz). While EN is low the loop capacitor is discharged, and at wake-up a clamp holds it near VSTR - n Vt ln 256, past the full start-up tail, so the OTA does not wind up while the amplitude grows.
+The amplitude loop steers a fixed 2.5 uA between the M13, M14 tails and a dummy pair, each mirrored four times. The dummy's gates sit on the common mode and its drains land on V1, so the DC current into V1 does not move with the control. Each dummy device has its own tail. VCTL drives one side of the PMOS steering pair and VSTR, the VGS of a diode at about 0.3 to 0.38 V, the other, which leaves the steering source its drain voltage at 1.08 V. The regulated tail is 0.32, 0.30 and 0.55 of the full tail at tt, slow and fast, so the start-up tail is at least 1.5 times the regulated one at every corner (a hand run of the lossy integrator at each corner's regulated VCTL, schematics; design review, case 12).
 
-The comparator (comp_sq) squares OUT0 against OUT180 with about 6 mV of hysteresis. The sequencer (rtl/seq.sv) is reset by EN low or BIAS_OK low, releases a two-stage synchroniser on SQ, and raises READY on the 32nd counted edge. In the macro benches it runs from its RTL in Icarus through ngspice's d_cosim, with bridges that have 20 ns edges.
+The peak detector (peak_det) converts each output pair into a current with two flipped voltage followers and 2.5 MOhm between their sources. A copy of each follower's sink is steered by the sign of its pair, the larger to a node P and the smaller to a node N; the sign comes from a differential pair with cross-coupled loads, whose currents set the steering lines through stacked diodes, so no edge is sharper than the signal. P - N is twice the rectified current of both pairs, and it is mirrored into 0.75 of a V-I resistor and 0.18 pF. VDET is therefore proportional to the amplitude, 0.251 V at 150 mV, set by a resistor ratio and not by the bias current or the common mode, with a pole near 150 kHz. The amplitude OTA (agc_ota) has a PMOS input pair on a 40 nA tail (0.1 uS) and drives 3 MOhm in series with 13.8 pF, a PI controller with its zero at 3.8 kHz. At wake-up the loop capacitor starts discharged, which gives the full start-up tail, and a clamp charges it to about 40 mV under VSTR as the amplitude comes up. A comparator on the OTA's VDET-side current switches the clamp's tail, so the clamp runs only while VDET is well below VREF and is fully off in regulation.
+
+The comparator (comp_sq) squares OUT0 against OUT180 with 4 to 7 mV of hysteresis over the corners. The sequencer (rtl/seq.sv) is reset by EN low or BIAS_OK low, releases a two-stage synchroniser on SQ, and raises READY on the 32nd counted edge. In the macro benches it runs from its RTL in Icarus through ngspice's d_cosim, with bridges that have 20 ns edges.
 
 ## Power-down
 
-Every branch has a series switch with a short channel, and the mirror gates are pulled to their rails while EN is low. SQ is held low.
+Every branch has a series switch with a short channel, and the mirror gates are pulled to their rails while EN is low. SQ is held low. The VDD current with EN low is 0.007 uA at tt and 0.209 uA at fast (pd bench, extracted integrators).
 
 ## Figures
 
-All figures in this section come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-23), except where a paragraph names another run. They are simulated on the schematics with the kit's models at each corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+The tables of this section come from `signoff sim` runs of the final circuits on 2026-12-24, one command per table, and the sign-off run of `.ci/run` on a clean clone (Sign-off, below) gave the same figures for every row that it holds. Figures of benches with an integrator in them are simulated on the extracted layouts of integ_lossless and integ_lossy (the layout keys of signoff/scopesine.toml) and the schematics of the other cells; the detector, comparator, bias and corner-crossing benches have no drawn cell in them and are schematic only.
 
 ![outputs at tt](outputs_tt.png)
 
-The plot shows the four outputs of the macro bench at tt: EN rises at 10 us, the bias is up a few us later, the amplitude grows from the injected noise, overshoots once and settles, and READY rises at 233 us. Below, the last two cycles show each output lagging the one before by 90 degrees.
+The plot shows the four outputs of the macro bench at tt with the extracted integrators, drawn by analysis/plot_outputs.py as `make plot` does: EN rises at 10 us, the bias is up a few us later, the amplitude grows from the injected noise, overshoots once and settles, and READY rises at 226 us, 216 us after EN. Below, the last two cycles show each output lagging the one before by 90 degrees.
 
-### Macro bench
+### Specification, macro bench
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| frequency (kHz) | 160.95 | 136.95 | 191.81 | 150 to 170 at tt, 110 to 220 |
-| amplitude OUT0 - OUT180 (mV) | 151.7 | 167.7 | 121.5 | 120 to 180 |
-| amplitude OUT90 - OUT270 (mV) | 156.7 | 173.1 | 125.4 | 120 to 180 |
-| THD, worst output (%) | 0.54 | 1.05 | 0.49 | 2 (0.5 stretch at tt) |
-| quadrature phase error (deg) | 0.76 | 0.22 | 2.79 | 3 |
-| sustain ratio | 1.0003 | 0.9995 | 0.9996 | 0.98 to 1.02 |
-| EN to READY (us) | 223.0 | 263.1 | 196.6 | 500 |
-| amplitude error at READY (%) | 0.56 | 2.36 | 11.23 | 10 |
-| power, both supplies (uW) | 104.9 | 60.8 | 164.1 | 110 at tt |
-| growth at the start-up tail (e-folds a cycle) | 0.80 | 0.97 | 0.39 | |
-| common-mode ripple at 2 f0 (mV) | 0.42 | 0.82 | 0.27 | |
-| smallest tail drain-source voltage (mV) | 435 | 225 | 645 | |
+`signoff sim signoff/scopesine.toml macro --corner tt,slow,fast`, extracted integrators. The margin is the distance of the worst corner from its limit, as a share of the limit.
 
-Over 10 mismatch samples at tt the phase error lies between 0.72 and 0.89 degrees and the frequency between 160.1 and 161.7 kHz. The amplitude spreads from 107 to 185 mV (OUT0 - OUT180, sigma 22 mV), mostly from the offsets of the detector and the OTA. No row holds the amplitude under mismatch, and the spread is listed in signoff/pending. The power is that of VDD alone, because the sequencer runs in d_cosim and draws no current there. Its 8 flops clocked at 160 kHz are estimated well under 0.1 uW.
+| Figure | tt | slow | fast | Limit | Margin |
+|---|---|---|---|---|---|
+| frequency (kHz) | 160.13 | 135.69 | 190.84 | 150 to 170 at tt, 110 to 220 | 6.3% at tt, 13% (fast) |
+| amplitude OUT0 - OUT180 (mV) | 148.5 | 149.0 | 144.6 | 120 to 180 | 20% (fast) |
+| amplitude OUT90 - OUT270 (mV) | 147.8 | 148.0 | 144.5 | 120 to 180 | 20% (fast) |
+| THD, worst output (%) | 0.44 | 0.58 | 0.89 | 2 (0.5 stretch at tt) | 56% (fast); stretch 12% |
+| quadrature phase error (deg) | 0.38 | 0.98 | 1.19 | 3 | 60% (fast) |
+| sustain ratio | 0.9998 | 0.9987 | 1.0003 | 0.98 to 1.02 | 0.019 (slow) |
+| EN to READY (us) | 215.7 | 255.1 | 174.6 | 500 | 49% (slow) |
+| amplitude error at READY (%) | 4.19 | 2.12 | 0.87 | 10 | 58% (tt) |
+| power, both supplies (uW) | 104.5 | 61.5 | 163.0 | 110 at tt | 5.0% |
+
+Figures that no row holds, from the same run:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| growth at the start-up tail (e-folds a cycle) | 0.65 | 0.91 | 0.34 |
+| VSTR - VCTL during the growth (mV) | 233 | 222 | 191 |
+| VSTR - VCTL in regulation (mV) | -67 | -52 | 10 |
+| VDET - VREF in regulation (mV) | -2.3 | -0.6 | -9.0 |
+| common-mode ripple at 2 f0 (mV) | 0.29 | 0.30 | 0.59 |
+| smallest tail drain-source voltage (mV) | 453 | 257 | 647 |
+
+The power is that of VDD alone, because the sequencer runs in d_cosim and draws no current there. Its 8 flops clocked at up to 190 kHz are estimated well under 0.1 uW. At fast the running power is 163 uW; the specification sets its limit at typical only.
+
+### Mismatch
+
+Ten fixed-seed mismatch samples at each corner, extracted integrators (`make mismatch`, which runs `signoff sim signoff/scopesine.toml macro --corner tt,slow,fast`; the rows amp_i_mismatch, amp_q_mismatch and phase_mismatch hold the samples at tt in CI).
+
+| Figure, least to greatest (sigma) | tt | slow | fast |
+|---|---|---|---|
+| amplitude OUT0 - OUT180 (mV) | 141.7 to 159.2 (5.5) | 140.8 to 160.8 (6.3) | 139.6 to 154.2 (4.9) |
+| amplitude OUT90 - OUT270 (mV) | 141.1 to 158.3 (5.5) | 139.9 to 159.3 (6.3) | 139.6 to 154.1 (4.9) |
+| quadrature phase error (deg) | 0.34 to 0.46 | 0.93 to 1.12 | 1.02 to 1.41 |
+| frequency (kHz) | 159.2 to 160.7 | 134.6 to 136.4 | 189.7 to 191.2 |
+| THD, worst output (%) | 0.36 to 0.69 | 0.53 to 0.99 | 0.81 to 1.09 |
+| amplitude error at READY (%) | 3.4 to 7.2 | 1.9 to 4.2 | 0.5 to 6.7 |
+| power (uW) | 102.1 to 108.1 | 59.6 to 64.5 | 160.3 to 167.1 |
+
+The amplitude spread comes mostly from the offsets of the OTA and of the detector's V-I followers. On the detector bench with 10 fixed-seed samples at tt (150 mV in, bias cell, a working configuration with the same peak_det netlist) VDET spreads from 242 to 257 mV, a set point of 147 to 155 mV, and the peak-to-peak ripple of VDET grows from 16 mV to 25 to 63 mV, because an offset in a V-I pair leaves a part at f0. The growth rate is left out of the samples: their offsets start the loop from a few mV, so the envelope passes from 1 mV to a fifth of its final value in fewer than the three cycles that the fit needs.
+
+### Wake-up
+
+READY rises 216 us after EN at tt, 255 us at slow and 175 us at fast, 32 SQ cycles after BIAS_OK (macro bench, extracted integrators). On the bias bench, with EN tied to a supply that ramps over 10 us, BIAS_OK rises at 5.8, 7.3 and 5.0 us and the unit current is within 5% of its final value from 7.6, 8.3 and 7.3 us (schematic). While the amplitude grows, the loop capacitor is discharged and the steering gives M13, M14 the full start-up tail; as VDET nears VREF the clamp brings VCTL to about 40 mV under VSTR and lets go, and the PI loop takes over. At READY the envelope is within 4.2, 2.1 and 0.9% of its final value, and within 7.2% over the 30 mismatch samples. The amplitude loop overshoots by 8.4, 12.0 and 1.4% after a 10% step of VREF (`signoff sim signoff/scopesine.toml agc --corner tt,slow,fast`, extracted integrators, limit 20%).
 
 ### Block benches
 
-| Figure | tt | slow | fast | Limit |
+Each block bench feeds its block from the bias cell, at the common mode and source impedance that the macro gives it, with its next stage as the load. Commands: `signoff sim signoff/scopesine.toml BENCH --corner tt,slow,fast`.
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| power-down VDD current (uA) | 0.007 | 0.007 | 0.209 | 1 at fast | pd, extracted |
+| load ratio gm_x/(gm_d + gds), lossless | 0.820 | 0.815 | 0.824 | 0.9 | load, extracted |
+| load ratio gm_x/(gm_d + gds), lossy | 0.820 | 0.815 | 0.823 | 0.9 | load, extracted |
+| gm_x/gm_d from the operating point, lossless | 0.822 | 0.816 | 0.827 | | load, extracted |
+| common-mode loop phase margin, lossless (deg) | 77.1 | 76.2 | 79.4 | 45 | cm, extracted |
+| common-mode loop phase margin, lossy (deg) | 56.1 | 55.5 | 59.3 | 45 | cm, extracted |
+| common-mode loop unity gain, lossless and lossy (MHz) | 1.94, 3.31 | 1.86, 3.15 | 1.95, 3.33 | | cm, extracted |
+| common-mode loop gain at 2 f0, lossless and lossy | 5.9, 9.2 | 5.6, 9.0 | 5.8, 8.2 | | cm, extracted |
+| bias start-up on a 10 us ramp, within 5% (us) | 7.6 | 8.3 | 7.3 | 20 | bias, schematic |
+| bias unit current (uA) | 1.00 | 0.66 | 1.43 | | bias, schematic |
+| detector set point, VDET = VREF (mV) | 149.4 | 149.1 | 150.1 | | detector, schematic |
+| set point over a unit current of 0.6 to 1.5 uA, worst distance from 150 mV (%) | 0.7 | 1.1 | 2.1 | | detector, schematic |
+| set point over the common-mode range, worst distance from 150 mV (%) | 1.1 | 0.7 | 1.3 | | detector, schematic |
+| detector pole (kHz) | 153 | 136 | 171 | | detector, schematic |
+| VDET ripple at 4 f0 (mV peak) | 8.2 | 8.5 | 8.1 | | detector, schematic |
+| detector current, VDD and IB (uA) | 2.90 | 1.80 | 4.35 | | detector, schematic |
+| OTA gm (nS) | 107 | 122 | 95 | | ota, extracted |
+| OTA input offset, VCTL 40 mV over VSTR (mV) | -3.6 | -1.8 | -12.0 | | ota, extracted |
+| start-up clamp on, off (nA) | 658, 0.004 | 636, 0.000 | 738, 0.27 | | ota, extracted |
+| comparator hysteresis (mV) | 5.6 | 6.5 | 4.3 | | comp, schematic |
+| comparator delay (ns) | 241 | 303 | 204 | | comp, schematic |
+| comparator current, VDD and IB (uA) | 2.55 | 1.59 | 3.77 | | comp, schematic |
+| steering sweep: spread of the lossy load current (%) | 13.1 | 15.4 | 14.2 | | steer, extracted |
+| steering sweep: common-mode movement (mV) | 8.5 | 6.6 | 12.5 | | steer, extracted |
+
+Over 30 mismatch samples at each corner the load ratios stay between 0.808 and 0.845 (load rows with samples). In 6 of the load bench's 93 runs, mostly slow samples, ngspice finds the operating point only through its transient fallback; the bench's comments give the runs that show the ratio moving by 3e-4 at most between the two ways. The common-mode loops' gain at 2 f0 stays under the 10 that the plan asked for, and the ripple it leaves is 0.6 mV or less (signoff/pending).
+
+Each integrator has its own configuration, whose integ bench drives the extracted block alone with its next stage's load and gives its unity-gain frequency Gm/(2 pi C) from the pair's short-circuit transconductance and the whole output capacitance (`signoff run signoff/integ_lossless.toml`, `signoff run signoff/integ_lossy.toml`, limit 110 to 220 kHz):
+
+| Integrator | tt | slow | fast |
+|---|---|---|---|
+| integ_lossless: Gm (uS), C (pF), fu (kHz) | 15.33, 15.13, 161.3 | 14.17, 16.48, 136.8 | 16.72, 13.84, 192.4 |
+| integ_lossy: Gm (uS), C (pF), fu (kHz) | 15.35, 15.03, 162.6 | 14.19, 16.35, 138.2 | 16.73, 13.71, 194.2 |
+
+### Corner crossings
+
+Each block's shortest bench once at the crossings of the specification's ranges, on the schematics (`make crossings`, 2026-12-24, which runs benches/crossings.toml). Every row that the specification holds on these benches is met at all four.
+
+| Figure | ff, 1.08 V, 85 C | ss, 1.08 V, -40 C, res and cap bcs | ff, 1.32 V, 85 C, res and cap wcs | ss, 1.08 V, 85 C |
 |---|---|---|---|---|
-| power-down VDD current (uA) | | | 0.152 | 1 at fast |
-| load ratio gm_x/(gm_d + gds), lossless | 0.815 | 0.814 | 0.816 | 0.9 |
-| load ratio gm_x/(gm_d + gds), lossy | 0.815 | 0.814 | 0.816 | 0.9 |
-| gm_x/gm_d from the operating point, lossless | 0.817 | 0.815 | 0.819 | |
-| gm_x/gm_d from the operating point, lossy | 0.817 | 0.815 | 0.819 | |
-| common-mode loop phase margin, lossless (deg) | 68.3 | 67.0 | 71.3 | 45 |
-| common-mode loop phase margin, lossy (deg) | 50.4 | 48.4 | 54.3 | 45 |
-| common-mode loop unity gain, lossless and lossy (MHz) | 3.2, 4.2 | 3.2, 4.0 | 3.2, 4.2 | |
-| common-mode loop gain at 2 f0, lossless and lossy | 9.2, 9.7 | 8.8, 9.6 | 8.2, 8.5 | |
-| bias start-up on a 10 us ramp (us) | 7.6 | 8.3 | 7.3 | 20 |
-| bias unit current (uA) | 1.00 | 0.66 | 1.43 | |
-| amplitude overshoot after a 10% VREF step (%) | 16.8 | 10.5 | 4.5 | 20 |
+| bias start-up (us), limit 20 | 7.4 | 8.2 | 7.1 | 7.9 |
+| bias unit current (uA) | 1.23 | 0.81 | 1.18 | 1.13 |
+| load ratio, lossless and lossy, limit 0.9 | 0.824, 0.823 | 0.815, 0.815 | 0.825, 0.823 | 0.814, 0.814 |
+| common-mode phase margin, lossless and lossy (deg), limit 45 | 79.9, 58.5 | 76.9, 53.1 | 79.3, 57.1 | 85.3, 64.9 |
+| common-mode loop gain at 2 f0, lossless and lossy | 5.6, 7.9 | 6.5, 9.5 | 5.9, 8.6 | 3.7, 6.2 |
+| integ_lossless fu (kHz) | 159.3 | 201.2 | 135.4 | 156.4 |
+| integ_lossy fu (kHz) | 161.5 | 203.9 | 137.4 | 159.1 |
+| detector set point (mV) | 150.5 | 148.7 | 150.2 | 152.2 |
+| OTA gm (nS), offset (mV) | 89, -10.3 | 131, -1.9 | 88, -10.7 | 94, -3.0 |
+| comparator hysteresis (mV), delay (ns) | 5.7, 223 | 6.3, 274 | 4.5, 217 | 5.7, 255 |
+| power-down VDD current (uA), limit 1 | 0.175 | 0.006 | 0.209 | 0.018 |
 
-Over 30 mismatch samples at each corner the load ratios stay between 0.806 and 0.832. The common-mode loop gain at 2 f0 falls a little short of the 10 that the plan asked for, and the THD is still 1.05% or less.
+With passives at the opposite end from the transistors, the integrators' unity-gain frequency spans 135 to 204 kHz, inside the 110 to 220 kHz of the frequency row at every corner. The common-mode loop gain at 2 f0 is lowest at ss, 1.08 V, 85 C (3.7 on the lossless loop), which is listed with the other loop gains in signoff/pending. No block stops working at a crossing.
 
-The steer bench sweeps VCTL over 0 to 0.8 V with the OTA taken out, and the current of a copy of the lossy load at the outputs' voltages moves by 11% (tt), 30% (slow) and 12% (fast) of its mean, with the common mode moving by 6 to 10 mV (`signoff sim signoff/scopesine.toml steer --corner tt,slow,fast`, 2026-12-23).
+## Layout
+
+Both integrators are drawn by a short Magic Tcl script each (layout/integ_lossless.tcl, layout/integ_lossy.tcl, with layout/common.tcl), from the kit's own device generators, with the sizes read from the schematic netlists. `make layout` writes the GDS under build/layout/, and `make layout-plot` draws these pictures. Each block holds its load_xc, cm_loop, resistors and MIM capacitors. The input pairs M1, M2, M9, M10, M13, M14 and the dummy pair are common-centroid with dummy units at both ends, tails and bleeders are interdigitated, the resistors of each pair are interleaved, and the two MIM halves sit side by side, symmetric about the differential axis.
+
+| Cell | Size (um) | Area (um2) | Extracted wiring capacitance (fF) | DRC, LVS |
+|---|---|---|---|---|
+| integ_lossless | 175.6 x 197.1 | 34507 | 985 | clean in the kit's deck, matches |
+| integ_lossy | 175.6 x 240.6 | 42122 | 1633 | clean in the kit's deck, matches |
+
+Areas, wiring and the DRC and LVS results are from `signoff run` on each integrator's configuration. Our own script (analysis/kit_rules.py, `make rules`, run by CI) measures two of the kit's rules on both GDS: every N+ active in the substrate lies within 3.3 um of a substrate tie (LU.b asks for 20 um), and no space beside a wide line is under its rule: wide lines are found on Metal1 (none over 10 um) and Metal5, with no space under 0.44 um and 0.48 um beside them and none under 1.2 um beside the Metal5 lines over 10 um, Metal2 to Metal4 have no line wider than 0.39 um, and there is no TopMetal2.
+
+![integ_lossless layout](integ_lossless_layout.png)
+
+![integ_lossy layout](integ_lossy_layout.png)
 
 ## Blocks
 
-Currents of the loop cells are estimated from their branch currents at tt; bias_cgm, peak_det, agc_ota and comp_sq were measured on their own benches.
-
-| Block | Current at tt | Notes |
+| Block | Current at tt | Source |
 |---|---|---|
-| bias_cgm | 6.5 uA | unit 1.0 uA at tt, 0.66 uA at slow, 1.43 uA at fast (PTAT over R) |
-| integ_lossless | about 23 uA | tails run 19% above their width ratio at their Vds |
-| integ_lossy | about 45 uA | |
-| peak_det | 2.3 to 2.7 uA | |
-| agc_ota | about 1.3 uA | |
-| comp_sq | 2.5 uA | |
+| whole macro, VDD | 87.1 uA (104.5 uW at 1.2 V) | macro bench, extracted integrators |
+| bias_cgm | unit current 1.00 uA (0.66 at slow, 1.43 at fast) | bias bench |
+| peak_det | 2.9 uA, its VDD and its IB together | detector bench |
+| comp_sq | 2.55 uA, its VDD and its IB together | comp bench |
 
-The load bench drives each load cell alone at the voltages of the whole loop in the same deck, and gives gm_x over gm_d plus the load's own gds. Its figures are in the table of block benches above.
+The integrators, agc_ota and the bias cell's own branches take the rest; no bench measures them one by one.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| schematics | xschem/*.sch | hand-written; agc_ota and peak_det typed out by xschem/gen/ |
+| SPICE netlists | build/xschem/*.spice | `make netlists` (xschem) |
+| layouts (GDS) | build/layout/integ_lossless.gds, integ_lossy.gds | `make layout` (Magic, KLayout) |
+| extracted netlists | build/signoff/scopesine/netlists/ | `signoff run` (Magic extraction with wiring capacitance) |
+| RTL of the sequencer | rtl/seq.sv | hand-written; `make rtl` builds it for d_cosim |
+| Verilog-A model | | not built yet (signoff/pending) |
 
 ## Benchmark
 
-One macro run at tt takes 1 min 31 s of one core (AMD EPYC), with 21990 accepted time points and 87271 transient iterations. It was run alone by hand from the deck that signoff wrote, with `rusage` added. With reltol at 1e-4 the same run took 2 min 12 s (29393 points), and every figure at tt moved by less than 0.1% between the two, so the macro and agc benches run at 5e-4. The whole `.ci/run` takes about 8 minutes on 8 cores.
+One macro run at tt with the extracted integrators takes 4 min 44 s of one core (user time, AMD EPYC), with 22959 accepted time points and 94481 transient iterations. It was run from the deck that signoff wrote, with `rusage` added, while other runs shared the machine. That is over the 2 minute aim of the plan (first review, CI time): the first cut with schematic integrators and a smaller detector took 1 min 31 s. The extraction's wiring capacitances and the detector's 110 devices make up the difference.
+
+## Sign-off
+
+@SIGNOFF@
+

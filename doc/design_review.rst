@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was read against the requirements by working concrete cases through it, and a second set of cases was found later by reading the plan and the specification. No simulation was run for either. The table keeps each finding with its failing case, its severity, what was done, and the test or run that covers it now. Figures in it come from the signoff run of .ci/run named in the datasheet (Figures).
+Before design work the plan was read against the requirements by working concrete cases through it, and a second set of cases was found later by reading the plan and the specification. No simulation was run for either. The table keeps each finding with its failing case, its severity, what was done, and the test or run that covers it now. Figures in it come from the runs that each row names, or from the signoff run of .ci/run named in the datasheet (Sign-off).
 
 First review
 ------------
@@ -53,7 +53,7 @@ First review
    * - 33 macro runs of 5 minutes would take most of the CI time.
      - medium
      - Mismatch of the phase at typical only, noise over the first 100 us, 500 us runs at reltol 5e-4.
-     - The datasheet (Benchmark) records the CPU time of one macro run against the 2 minute aim. The whole .ci/run takes about 8 minutes on 8 cores.
+     - The datasheet (Benchmark) records the CPU time of one macro run: 4 min 44 s with the extracted integrators, over the 2 minute aim (signoff/pending). The whole .ci/run on a clean clone took 16 min 33 s on 8 cores (2026-12-24).
 
 Second review
 -------------

@@ -23,7 +23,7 @@ The frequency follows f0 = 1/(2 pi sqrt(C1' C2' (R1 + 2/gm1)(R2 + 2/gm9))), with
 
 ## Results
 
-The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (@CIDATE@), which ended SIGNOFF OPEN with only the items of signoff/pending failing. Both integrators are drawn, and every bench that instantiates them simulates their extraction; the bias cell, detector, amplitude OTA and comparator are simulated from their schematics, in ngspice with the kit's models. The Source column says which. Worst means the worst corner of the row, or the worst sample for the rows with mismatch samples.
+The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-24, 16 min 33 s on 8 cores), which ended SIGNOFF OPEN with only the items of signoff/pending failing. Both integrators are drawn, and every bench that instantiates them simulates their extraction; the bias cell, detector, amplitude OTA and comparator are simulated from their schematics, in ngspice with the kit's models. The Source column says which. Worst means the worst corner of the row, or the worst sample for the rows with mismatch samples.
 
 | Figure | Limit | Corners | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run
 | common-mode loop phase margin, lossy | 45 deg | all | 55.5 deg (slow) | extracted | met |
 | bias start-up | 20 us | all | 8.3 us (slow) | schematic | met |
 | amplitude overshoot after a 10% VREF step | 20% | all | 12.0% (slow) | extracted | met |
-| unity-gain frequency of integ_lossless (own configuration) | 110 to 220 kHz | all | 136.8 kHz (slow), 192.4 kHz (fast) | extracted | met |
+| unity-gain frequency of integ_lossless (own configuration) | 110 to 220 kHz | all | 136.6 kHz (slow), 192.7 kHz (fast) | extracted | met |
 | unity-gain frequency of integ_lossy (own configuration) | 110 to 220 kHz | all | 138.2 kHz (slow), 194.2 kHz (fast) | extracted | met |
 | model frequency against transistors | 3% | all | not built | | pending |
 | sequencer bench and reset test | 0 | tt | not built | | pending |

@@ -69,7 +69,7 @@ Every branch has a series switch with a short channel, and the mirror gates are 
 
 ## Figures
 
-The tables of this section come from `signoff sim` runs of the final circuits on 2026-12-24, one command per table, and the sign-off run of `.ci/run` on a clean clone (Sign-off, below) gave the same figures for every row that it holds. Figures of benches with an integrator in them are simulated on the extracted layouts of integ_lossless and integ_lossy (the layout keys of signoff/scopesine.toml) and the schematics of the other cells; the detector, comparator, bias and corner-crossing benches have no drawn cell in them and are schematic only.
+The tables of this section come from `signoff sim` runs of the final circuits on 2026-12-24, one command per table, and the sign-off run of `.ci/run` on a clean clone (Sign-off, below) gave the same figures for every row that it holds. Figures of benches with an integrator in them are simulated on the extracted layouts of integ_lossless and integ_lossy (the layout keys of signoff/scopesine.toml) and the schematics of the other cells; the detector, comparator and bias benches have no drawn cell in them, and the corner crossings run every block from its schematic.
 
 ![outputs at tt](outputs_tt.png)
 
@@ -81,7 +81,7 @@ The plot shows the four outputs of the macro bench at tt with the extracted inte
 
 | Figure | tt | slow | fast | Limit | Margin |
 |---|---|---|---|---|---|
-| frequency (kHz) | 160.13 | 135.69 | 190.84 | 150 to 170 at tt, 110 to 220 | 6.3% at tt, 13% (fast) |
+| frequency (kHz) | 160.13 | 135.69 | 190.84 | 150 to 170 at tt, 110 to 220 | 5.8% at tt, 13% (fast) |
 | amplitude OUT0 - OUT180 (mV) | 148.5 | 149.0 | 144.6 | 120 to 180 | 20% (fast) |
 | amplitude OUT90 - OUT270 (mV) | 147.8 | 148.0 | 144.5 | 120 to 180 | 20% (fast) |
 | THD, worst output (%) | 0.44 | 0.58 | 0.89 | 2 (0.5 stretch at tt) | 56% (fast); stretch 12% |
@@ -155,13 +155,13 @@ Each block bench feeds its block from the bias cell, at the common mode and sour
 | steering sweep: spread of the lossy load current (%) | 13.1 | 15.4 | 14.2 | | steer, extracted |
 | steering sweep: common-mode movement (mV) | 8.5 | 6.6 | 12.5 | | steer, extracted |
 
-Over 30 mismatch samples at each corner the load ratios stay between 0.808 and 0.845 (load rows with samples). In 6 of the load bench's 93 runs, mostly slow samples, ngspice finds the operating point only through its transient fallback; the bench's comments give the runs that show the ratio moving by 3e-4 at most between the two ways. The common-mode loops' gain at 2 f0 stays under the 10 that the plan asked for, and the ripple it leaves is 0.6 mV or less (signoff/pending).
+Over 30 mismatch samples at each corner the load ratios stay between 0.808 and 0.845 (load rows with samples). In 5 of the load bench's 93 runs of the clean-clone CI, all of them slow samples, ngspice finds the operating point only through its transient fallback; the bench's comments give the runs that show the ratio moving by 3e-4 at most between the two ways. The common-mode loops' gain at 2 f0 stays under the 10 that the plan asked for, and the ripple it leaves is 0.6 mV or less (signoff/pending).
 
 Each integrator has its own configuration, whose integ bench drives the extracted block alone with its next stage's load and gives its unity-gain frequency Gm/(2 pi C) from the pair's short-circuit transconductance and the whole output capacitance (`signoff run signoff/integ_lossless.toml`, `signoff run signoff/integ_lossy.toml`, limit 110 to 220 kHz):
 
 | Integrator | tt | slow | fast |
 |---|---|---|---|
-| integ_lossless: Gm (uS), C (pF), fu (kHz) | 15.33, 15.13, 161.3 | 14.17, 16.48, 136.8 | 16.72, 13.84, 192.4 |
+| integ_lossless: Gm (uS), C (pF), fu (kHz) | 15.33, 15.16, 161.0 | 14.16, 16.51, 136.6 | 16.72, 13.81, 192.7 |
 | integ_lossy: Gm (uS), C (pF), fu (kHz) | 15.35, 15.03, 162.6 | 14.19, 16.35, 138.2 | 16.73, 13.71, 194.2 |
 
 ### Corner crossings
@@ -227,5 +227,14 @@ One macro run at tt with the extracted integrators takes 4 min 44 s of one core 
 
 ## Sign-off
 
-@SIGNOFF@
+`.ci/run` on a clean clone with an empty HOME (2026-12-24, commit "Give the steering source its headroom at slow...") took 16 min 33 s on 8 cores and passed. It builds everything from source, runs `make test` (85 tests pass), measures the kit rules on both layouts, and runs `signoff run` on each configuration:
+
+| Configuration | Verdict | What is open |
+|---|---|---|
+| signoff/integ_lossless.toml | SIGNOFF PASS | nothing; the planted layout fault (one source of each M2 unit strapped to S1A) fails LVS as it must |
+| signoff/integ_lossy.toml | SIGNOFF PASS | nothing |
+| signoff/scopesine.toml | SIGNOFF OPEN | the rows of the model, the sequencer's bench and reset test and its flow, which are not built yet (signoff/pending); 22 of 28 rows met, and the planted load fault (cross pair wider than the diode) fails load_lossless as it must |
+
+Only SIGNOFF PASS is signed off. The macro's configuration stays open until the model and the sequencer's own benches are built.
+
 

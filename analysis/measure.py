@@ -324,22 +324,31 @@ def sustain_ratio(t, vp, vn, stop, cycles=8):
     return float(amplitudes[-cycles:].mean() / earlier)
 
 
+def first_rise(amplitudes, low, high, what="rise"):
+    """Cycle indices (first, last) of the envelope's first rise from low to high.
+
+    first is the first cycle at or above low, and last the first cycle after it
+    above high, so amplitudes[first:last] is the rise, which may be empty.
+    """
+    if not (0 < low < high):
+        raise MeasurementError(f"{what}: need 0 < low < high, got {low:.6g} and {high:.6g}")
+    above_low = np.nonzero(amplitudes >= low)[0]
+    if above_low.size == 0:
+        raise MeasurementError(f"{what}: envelope never reaches {low:.6g}")
+    first = int(above_low[0])
+    above_high = np.nonzero(amplitudes[first:] > high)[0]
+    if above_high.size == 0:
+        raise MeasurementError(f"{what}: envelope never passes {high:.6g}")
+    return first, first + int(above_high[0])
+
+
 def growth_rate(t, vp, vn, low, high):
     """E-folds a cycle of the envelope on its first rise from low to high.
 
     The rate is the slope of a straight-line fit of ln(amplitude) against cycle count.
     """
-    if not (0 < low < high):
-        raise MeasurementError(f"growth: need 0 < low < high, got {low:.6g} and {high:.6g}")
     _, amplitudes = envelope(t, vp, vn)
-    above_low = np.nonzero(amplitudes >= low)[0]
-    if above_low.size == 0:
-        raise MeasurementError(f"growth: envelope never reaches {low:.6g}")
-    first = int(above_low[0])
-    above_high = np.nonzero(amplitudes[first:] > high)[0]
-    if above_high.size == 0:
-        raise MeasurementError(f"growth: envelope never passes {high:.6g}")
-    last = first + int(above_high[0])
+    first, last = first_rise(amplitudes, low, high, "growth")
     rise = amplitudes[first:last]
     if rise.size < 3:
         raise MeasurementError(f"growth: {rise.size} cycles between {low:.6g} and {high:.6g}, "

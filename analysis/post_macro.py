@@ -106,15 +106,10 @@ def figures(folder, vdd, vddd):
     # control during the growth: from 1 mV to a fifth of the final amplitude
     try:
         times, amplitudes = measure.envelope(t, out0, out180)
-        rising = np.nonzero((amplitudes >= GROWTH_LOW) & (amplitudes <= GROWTH_HIGH_SHARE * amp_i))[0]
-        if rising.size == 0:
-            raise MeasurementError("the envelope has no cycle between 1 mV and a fifth of its final amplitude")
-        first_high = np.nonzero(amplitudes > GROWTH_HIGH_SHARE * amp_i)[0]
-        if first_high.size:
-            rising = rising[rising < first_high[0]]
-        if rising.size == 0:
+        first, last = measure.first_rise(amplitudes, GROWTH_LOW, GROWTH_HIGH_SHARE * amp_i, "growth")
+        if last == first:
             raise MeasurementError("the envelope jumps past a fifth of its final amplitude in one cycle")
-        start_margin = measure.mean_over(t, wave["vstr"] - wave["vctl"], times[rising[0]], times[rising[-1]])
+        start_margin = measure.mean_over(t, wave["vstr"] - wave["vctl"], times[first], times[last - 1])
     except MeasurementError as error:
         notes.append(f"vstr_vctl_start_mv left out: {error}")
     else:

@@ -1,6 +1,6 @@
 # Our own measurement of LU.b and the wide-metal spacing rules on the drawn integrators
 
-RULE_CELLS := integ_lossless integ_lossy
+RULE_CELLS := $(LAYOUTS)
 
 .PHONY: rules
 

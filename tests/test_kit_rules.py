@@ -14,8 +14,6 @@ sys.path.insert(0, str(ROOT))
 
 from analysis import kit_rules  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
-
 # GDS layer and datatype from the SG13G2 layer table
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -303,8 +301,10 @@ def test_missing_file_fails(tmp_path, capsys):
     assert "no such file" in text
 
 
-def test_garbled_file_fails(capsys):
-    code, _, text = run(capsys, [CASES / "not_a_layout.gds"])
+def test_garbled_file_fails(tmp_path, capsys):
+    garbled = tmp_path / "not_a_layout.gds"
+    garbled.write_text("HEADER 600\nBGNLIB this is text, not a GDS stream\n")
+    code, _, text = run(capsys, [garbled])
     assert code == 2
     assert "not a readable layout" in text
 

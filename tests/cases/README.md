@@ -12,4 +12,4 @@
 | ragged.dat | one row lacks its out180 field |
 | backwards.dat | two rows swapped, so time steps back |
 
-`not_a_layout.gds` is a few lines of text under a GDS name, which the kit-rule script must refuse. The layouts that its other tests judge are drawn by the tests themselves in a temporary folder.
+The kit-rule script's tests write every layout they judge themselves, in a temporary folder: drawings made with klayout.db, and a few lines of text under a GDS name, which the script must refuse.

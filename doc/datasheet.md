@@ -227,7 +227,7 @@ One macro run at tt with the extracted integrators takes 4 min 44 s of one core 
 
 ## Sign-off
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-24, commit "Give the steering source its headroom at slow...") took 16 min 33 s on 8 cores and passed. It builds everything from source, runs `make test` (85 tests pass), measures the kit rules on both layouts, and runs `signoff run` on each configuration:
+`.ci/run` on a clean clone with an empty HOME (2026-12-24, commit "Share the envelope's first-rise window...") took 17 min 1 s on 8 cores and passed; the run before it, on the commit that gave the steering source its headroom, gave the same figures in 16 min 33 s. It builds everything from source, runs `make test` (85 tests pass), measures the kit rules on both layouts, and runs `signoff run` on each configuration:
 
 | Configuration | Verdict | What is open |
 |---|---|---|

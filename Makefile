@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias_cgm load_xc cm_loop integ_lossless integ_lossy peak_det agc_ota comp_sq
 PYTHON := build/venv/bin/python
 
-.PHONY: all netlists rtl noise venv test signoff plot check clean crossings mismatch
+.PHONY: all netlists rtl noise model venv test signoff plot check clean crossings mismatch
 
-all: venv netlists rtl noise
+all: venv netlists rtl noise model
 
 venv: build/venv/.done
 
@@ -29,10 +29,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 include rtl/Makefile.inc
+include flow/flow.mk
 include layout/layout.mk
 include layout/rules.mk
 
 rtl: $(RTL_COSIM)
+
+# behavioural loop for the model bench, compiled here and never committed
+model: build/model/scopesine.osdi
+
+build/model/scopesine.osdi: model/scopesine.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Seeded noise into OUT0 over the first 100 us: 19 nA rms at 50 ns steps is a
 # density of 6 pA/rtHz, the current noise referred to OUT0 that .noise gave near
@@ -53,11 +61,16 @@ signoff: all
 clean:
 	rm -rf build
 
-# the macro at typical with the extracted integrators, and the plot of its outputs for the datasheet
+# The datasheet's plots, from the macro at tt, slow and fast and the model at tt, with
+# the extracted integrators
+MACRO_RUN := build/signoff/scopesine.sim.macro/spec/macro
+MODEL_RUN := build/signoff/scopesine.sim.model/spec/model
 plot: all layout
-	signoff sim signoff/scopesine.toml macro --corner tt --samples 0
-	$(PYTHON) analysis/plot_outputs.py build/signoff/scopesine.sim.macro/spec/macro/tt \
+	signoff sim signoff/scopesine.toml macro --corner tt,slow,fast --samples 0
+	signoff sim signoff/scopesine.toml model --corner tt --samples 0
+	$(PYTHON) analysis/plot_outputs.py $(MACRO_RUN)/tt \
 	  --out doc/outputs_tt.png --title "scopesine at tt, 1.2 V, 27 C (extracted integrators, signoff sim macro --corner tt)"
+	$(PYTHON) analysis/plot_datasheet.py --macro $(MACRO_RUN) --model $(MODEL_RUN) --doc doc
 
 check: test
 	bash .ci/run

@@ -205,6 +205,36 @@ def thd(t, v, f0, start, stop):
     return 100.0 * math.sqrt(power) / fundamental
 
 
+# Spurs within this many bins of the fundamental or of DC are the window's own main lobe.
+SFDR_GUARD_BINS = 4
+
+
+def sfdr(t, v, f0, start, stop, min_cycles):
+    """Spurious-free dynamic range in dBc over the last whole cycles before stop.
+
+    The record is resampled on whole cycles and windowed (4-term Blackman-Harris),
+    and the largest bin outside the main lobes of DC and the fundamental is the spur.
+    """
+    samples, cycles = _resample_cycles(t, v, f0, start, stop, min_cycles, "sfdr")
+    samples = samples - samples.mean()
+    n = np.arange(samples.size)
+    phase = 2 * np.pi * n / samples.size
+    window = (0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase)
+              - 0.01168 * np.cos(3 * phase))
+    spectrum = np.abs(np.fft.rfft(samples * window))
+    lobe = slice(cycles - SFDR_GUARD_BINS, cycles + SFDR_GUARD_BINS + 1)
+    fundamental = spectrum[lobe].max()
+    if fundamental <= 0:
+        raise MeasurementError("sfdr: no fundamental at the given frequency")
+    spurs = spectrum.copy()
+    spurs[:SFDR_GUARD_BINS + 1] = 0
+    spurs[lobe] = 0
+    spur = spurs.max()
+    if spur <= 0:
+        raise MeasurementError("sfdr: the spectrum holds nothing but the fundamental")
+    return 20 * math.log10(fundamental / spur)
+
+
 def phases(t, outs, f0, start, stop, min_cycles=4):
     """Phase in degrees of each output at f0, against a cosine that starts with the window.
 

@@ -6,3 +6,8 @@ RTL_COSIM := build/rtl/seq_cosim.vvp
 $(RTL_COSIM): rtl/seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -DCOSIM -s seq_cosim -o $@ $<
+
+# Sequencer testbench and reset test in Icarus, failing on any failed check or unknown bit
+.PHONY: logic
+logic:
+	python3 analysis/logic_bench.py --check

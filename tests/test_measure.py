@@ -95,6 +95,41 @@ def test_thd_rejects_sparse_data():
         measure.thd(t, tone(t, 0.075), F0, 50e-6, 200e-6)
 
 
+# SFDR
+
+def test_sfdr_of_third_harmonic():
+    t = grid(400e-6, step=40e-9)
+    v = tone(t, 0.15) + tone(t, 0.15 * 10 ** (-50 / 20), 3 * F0, 40)
+    assert measure.sfdr(t, v, F0, 0, 400e-6, 60) == pytest.approx(50.0, abs=0.3)
+
+
+def test_sfdr_finds_a_spur_off_the_harmonics():
+    # a spur between harmonics, larger than the second harmonic
+    t = grid(400e-6, step=40e-9)
+    v = tone(t, 0.15) + tone(t, 0.15 * 1e-3, 2 * F0) + tone(t, 0.15 * 10 ** (-45 / 20), 1.5 * F0)
+    assert measure.sfdr(t, v, F0, 0, 400e-6, 60) == pytest.approx(45.0, abs=0.3)
+
+
+def test_sfdr_ignores_the_fundamental_lobe_and_offset():
+    t = grid(400e-6, step=40e-9)
+    v = tone(t, 0.15, offset=0.8) + tone(t, 0.15 * 10 ** (-70 / 20), 5 * F0)
+    assert measure.sfdr(t, v, F0, 0, 400e-6, 60) == pytest.approx(70.0, abs=0.5)
+
+
+def test_sfdr_needs_its_cycles():
+    t = grid(200e-6)
+    with pytest.raises(MeasurementError, match="need at least 1000"):
+        measure.sfdr(t, tone(t, 0.15), F0, 0, 200e-6, 1000)
+
+
+def test_sfdr_rejects_garbled_input():
+    t = grid(400e-6, step=40e-9)
+    v = tone(t, 0.15)
+    v[100] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.sfdr(t, v, F0, 0, 400e-6, 60)
+
+
 # Phase
 
 def test_phase_error_of_one_late_output():

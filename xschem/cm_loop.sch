@@ -4,87 +4,139 @@ K {}
 V {}
 S {}
 E {}
-T {Common-mode loop: a differential-difference pair senses (INA + INB)/2 against the replica level VCMR} -60 -300 0 0 0.2 0.2 {}
-T {and drives the bleeders' gate VBL, so the load current is a fixed share of the node current} -60 -270 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -580 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -540 0 0 {name=p3 lab=EN}
-C {ipin.sym} -400 -520 0 0 {name=p4 lab=NB}
-C {ipin.sym} -400 -500 0 0 {name=p5 lab=INA}
-C {ipin.sym} -400 -480 0 0 {name=p6 lab=INB}
-C {opin.sym} -400 -460 0 0 {name=p7 lab=VBL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MR l=20u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l8 lab=VCMR}
-C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l10 lab=VCMR}
-C {lab_pin.sym} 20 0 0 0 {name=l11 lab=VDD}
-T {replica, 7 load diodes wide at 1/4 unit} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l12 lab=VCMR}
-C {lab_pin.sym} 20 230 0 0 {name=l13 lab=NR}
-C {lab_pin.sym} -20 200 0 0 {name=l14 lab=EN}
-C {lab_pin.sym} 20 200 0 0 {name=l15 lab=VSS}
-T {series switch} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MRT l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l16 lab=NR}
-C {lab_pin.sym} 20 430 0 0 {name=l17 lab=VSS}
-C {lab_pin.sym} -20 400 0 0 {name=l18 lab=NB}
-C {lab_pin.sym} 20 400 0 0 {name=l19 lab=VSS}
-T {1/4 unit sink} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MA1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l20 lab=VDD}
-C {lab_pin.sym} 320 30 0 0 {name=l21 lab=TA}
-C {lab_pin.sym} 280 0 0 0 {name=l22 lab=INA}
-C {lab_pin.sym} 320 0 0 0 {name=l23 lab=VSS}
-T {strong inversion, wide linear range for 75 mV swings} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MA2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l24 lab=VBL}
-C {lab_pin.sym} 520 30 0 0 {name=l25 lab=TA}
-C {lab_pin.sym} 480 0 0 0 {name=l26 lab=VCMR}
-C {lab_pin.sym} 520 0 0 0 {name=l27 lab=VSS}
-T {reference side drives VBL} 540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MB1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l28 lab=VDD}
-C {lab_pin.sym} 720 30 0 0 {name=l29 lab=TB}
-C {lab_pin.sym} 680 0 0 0 {name=l30 lab=INB}
-C {lab_pin.sym} 720 0 0 0 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MB2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l32 lab=VBL}
-C {lab_pin.sym} 920 30 0 0 {name=l33 lab=TB}
-C {lab_pin.sym} 880 0 0 0 {name=l34 lab=VCMR}
-C {lab_pin.sym} 920 0 0 0 {name=l35 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MTA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l36 lab=TA}
-C {lab_pin.sym} 420 230 0 0 {name=l37 lab=TAS}
-C {lab_pin.sym} 380 200 0 0 {name=l38 lab=EN}
-C {lab_pin.sym} 420 200 0 0 {name=l39 lab=VSS}
-T {series switch} 440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MTAT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 0 {name=l40 lab=TAS}
-C {lab_pin.sym} 420 430 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 380 400 0 0 {name=l42 lab=NB}
-C {lab_pin.sym} 420 400 0 0 {name=l43 lab=VSS}
-T {2 unit tail} 440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l44 lab=TB}
-C {lab_pin.sym} 820 230 0 0 {name=l45 lab=TBS}
-C {lab_pin.sym} 780 200 0 0 {name=l46 lab=EN}
-C {lab_pin.sym} 820 200 0 0 {name=l47 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MTBT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 0 {name=l48 lab=TBS}
-C {lab_pin.sym} 820 430 0 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 780 400 0 0 {name=l50 lab=NB}
-C {lab_pin.sym} 820 400 0 0 {name=l51 lab=VSS}
-T {2 unit tail} 840 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MPD l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 30 0 0 {name=l52 lab=VBL}
-C {lab_pin.sym} 1120 -30 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 1080 0 0 0 {name=l54 lab=VBL}
-C {lab_pin.sym} 1120 0 0 0 {name=l55 lab=VDD}
-T {2 uA at balance, bleeders mirror it} 1140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 0 {name=l56 lab=VBL}
-C {lab_pin.sym} 1320 -30 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 1280 0 0 0 {name=l58 lab=EN}
-C {lab_pin.sym} 1320 0 0 0 {name=l59 lab=VDD}
-T {holds the bleeders off while EN is low} 1340 40 0 0 0.2 0.2 {}
+T {Common-mode loop: a differential-difference pair senses (INA + INB)/2 against the replica level VCMR} -240 -520 0 0 0.25 0.25 {}
+T {and drives the bleeders' gate VBL, so the load current is a fixed share of the node current} -240 -490 0 0 0.25 0.25 {}
+T {strong inversion, wide linear} -200 30 0 0 0.2 0.2 {}
+T {range for 75 mV swings} -200 48 0 0 0.2 0.2 {}
+T {reference side} 350 25 0 0 0.2 0.2 {}
+T {drives VBL} 350 43 0 0 0.2 0.2 {}
+T {series switch} 170 225 0 0 0.2 0.2 {}
+T {2 unit tail} 170 345 0 0 0.2 0.2 {}
+T {2 unit tail} 890 345 0 0 0.2 0.2 {}
+T {replica, 7 load diodes} 580 -160 0 0 0.2 0.2 {}
+T {wide at 1/4 unit} 580 -142 0 0 0.2 0.2 {}
+T {series switch} 590 225 0 0 0.2 0.2 {}
+T {1/4 unit sink} 590 345 0 0 0.2 0.2 {}
+T {2 uA at balance,} 230 -330 0 1 0.2 0.2 {}
+T {bleeders mirror it} 230 -312 0 1 0.2 0.2 {}
+T {holds the bleeders} 760 -330 0 0 0.2 0.2 {}
+T {off while EN is low} 760 -312 0 0 0.2 0.2 {}
+N -240 -380 20 -380 {lab=VDD}
+N 20 -380 380 -380 {lab=VDD}
+N 380 -380 440 -380 {lab=VDD}
+N 440 -380 490 -380 {lab=VDD}
+N 490 -380 640 -380 {lab=VDD}
+N 640 -380 720 -380 {lab=VDD}
+N 720 -380 1020 -380 {lab=VDD}
+N -240 420 160 420 {lab=VSS}
+N 160 420 240 420 {lab=VSS}
+N 240 420 560 420 {lab=VSS}
+N 560 420 640 420 {lab=VSS}
+N 640 420 880 420 {lab=VSS}
+N 880 420 960 420 {lab=VSS}
+N -240 0 -20 0 {lab=INA}
+N 20 -30 20 -380 {lab=VDD}
+N 20 30 20 90 {lab=TA}
+N 20 90 160 90 {lab=TA}
+N 160 90 300 90 {lab=TA}
+N 300 90 300 30 {lab=TA}
+N 160 90 160 150 {lab=TA}
+N 160 210 160 240 {lab=TAS}
+N 160 240 160 270 {lab=TAS}
+N 160 330 160 420 {lab=VSS}
+N 20 0 160 0 {lab=VSS}
+N 160 0 300 0 {lab=VSS}
+N -240 180 120 180 {lab=EN}
+N -240 300 120 300 {lab=NB}
+N 160 180 240 180 {lab=VSS}
+N 160 300 240 300 {lab=VSS}
+N 240 300 240 420 {lab=VSS}
+N 1240 0 1060 0 {lab=INB}
+N 1020 -30 1020 -380 {lab=VDD}
+N 740 30 740 90 {lab=TB}
+N 740 90 880 90 {lab=TB}
+N 880 90 1020 90 {lab=TB}
+N 1020 90 1020 30 {lab=TB}
+N 880 90 880 150 {lab=TB}
+N 880 210 880 240 {lab=TBS}
+N 880 240 880 270 {lab=TBS}
+N 880 330 880 420 {lab=VSS}
+N 740 0 880 0 {lab=VSS}
+N 880 0 1020 0 {lab=VSS}
+N 880 180 960 180 {lab=VSS}
+N 880 300 960 300 {lab=VSS}
+N 960 300 960 420 {lab=VSS}
+N 490 -150 490 -170 {lab=VDD}
+N 490 -170 490 -380 {lab=VDD}
+N 490 -120 550 -120 {lab=VDD}
+N 550 -120 550 -170 {lab=VDD}
+N 550 -170 490 -170 {lab=VDD}
+N 450 -120 430 -120 {lab=VCMR}
+N 430 -120 430 -60 {lab=VCMR}
+N 430 -60 490 -60 {lab=VCMR}
+N 490 -90 490 -60 {lab=VCMR}
+N 490 -60 490 0 {lab=VCMR}
+N 560 0 560 150 {lab=VCMR}
+N 340 0 490 0 {lab=VCMR}
+N 490 0 560 0 {lab=VCMR}
+N 560 0 640 0 {lab=VCMR}
+N 640 0 700 0 {lab=VCMR}
+N 560 210 560 240 {lab=NR}
+N 560 240 560 270 {lab=NR}
+N 560 330 560 420 {lab=VSS}
+N 560 180 640 180 {lab=VSS}
+N 560 300 640 300 {lab=VSS}
+N 640 300 640 420 {lab=VSS}
+N 300 -30 300 -240 {lab=VBL}
+N 300 -240 320 -240 {lab=VBL}
+N 320 -240 380 -240 {lab=VBL}
+N 380 -240 640 -240 {lab=VBL}
+N 640 -240 740 -240 {lab=VBL}
+N 740 -240 740 -30 {lab=VBL}
+N 740 -240 1240 -240 {lab=VBL}
+N 380 -330 380 -380 {lab=VDD}
+N 380 -270 380 -240 {lab=VBL}
+N 340 -300 320 -300 {lab=VBL}
+N 320 -300 320 -240 {lab=VBL}
+N 380 -300 440 -300 {lab=VDD}
+N 440 -300 440 -380 {lab=VDD}
+N 640 -330 640 -380 {lab=VDD}
+N 640 -270 640 -240 {lab=VBL}
+N 640 -300 720 -300 {lab=VDD}
+N 720 -300 720 -380 {lab=VDD}
+C {iopin.sym} -240 -380 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -240 420 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -240 180 0 0 {name=p3 lab=EN}
+C {ipin.sym} -240 300 0 0 {name=p4 lab=NB}
+C {ipin.sym} -240 0 0 0 {name=p5 lab=INA}
+C {ipin.sym} 1240 0 0 1 {name=p6 lab=INB}
+C {opin.sym} 1240 -240 0 0 {name=p7 lab=VBL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 1 {name=MA2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 180 0 0 {name=MTA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 300 0 0 {name=MTAT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MB2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 1 {name=MB1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 180 0 0 {name=MTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 300 0 0 {name=MTBT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 470 -120 0 0 {name=MR l=20u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 180 0 0 {name=MRS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 300 0 0 {name=MRT l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -300 0 0 {name=MPD l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -300 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 160 90 0 0 {name=l1 lab=TA}
+C {lab_wire.sym} 160 240 0 0 {name=l2 lab=TAS}
+C {lab_wire.sym} 160 0 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 240 180 0 1 {name=l4 lab=VSS}
+C {lab_wire.sym} 880 90 0 0 {name=l5 lab=TB}
+C {lab_wire.sym} 880 240 0 0 {name=l6 lab=TBS}
+C {lab_wire.sym} 880 0 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 840 180 0 0 {name=l8 lab=EN}
+C {lab_pin.sym} 840 300 0 0 {name=l9 lab=NB}
+C {lab_pin.sym} 960 180 0 1 {name=l10 lab=VSS}
+C {lab_wire.sym} 640 0 0 0 {name=l11 lab=VCMR}
+C {lab_wire.sym} 560 240 0 0 {name=l12 lab=NR}
+C {lab_pin.sym} 520 180 0 0 {name=l13 lab=EN}
+C {lab_pin.sym} 520 300 0 0 {name=l14 lab=NB}
+C {lab_pin.sym} 640 180 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 600 -300 0 0 {name=l16 lab=EN}

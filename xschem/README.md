@@ -1,10 +1,19 @@
 # Leaf cells
 
-Each leaf cell of scopesine is an xschem schematic here, with the kit's symbols from sg13g2_pr. Devices are joined by net labels on their pins, and the reason for each size stands in a text beside the device. `make netlists` writes build/xschem/CELL.spice with the kit's xschemrc. The junction areas and perimeters of every MOSFET come from the kit's sg13_lv_nmos and sg13_lv_pmos wrappers, which compute as, ad, ps and pd from w and ng when they are left at zero.
+Each leaf cell of scopesine is an xschem schematic here, with the kit's symbols from sg13g2_pr. Every cell is drawn as a circuit: VDD at the top, VSS at the bottom, signal from left to right, each pair in the middle with its degeneration resistor, loads above and tails and power-down switches below. Devices are joined by wires, and labels are used only for ports, for the supplies at the bodies of stacked devices and for bias lines that feed several gates (IB, EN, ENB, VBL, N13, ND, GATE_P, GATE_N, CASCODE, and in peak_det PB, VC, KB, ENI and the steering lines GI1, GI2, GQ1, GQ2). In peak_det the switched supply VDDS and the switched ground VSSS run as rails just inside VDD and VSS. The reason for each size stands in a short text beside the device. `make netlists` writes build/xschem/CELL.spice with the kit's xschemrc. The junction areas and perimeters of every MOSFET come from the kit's sg13_lv_nmos and sg13_lv_pmos wrappers, which compute as, ad, ps and pd from w and ng when they are left at zero.
 
-The first version of bias_cgm, comp_sq, load_xc, cm_loop, integ_lossless and integ_lossy was written as text by a short throw-away script that placed one device and the labels on its pins per line of a device list. Those scripts are not kept, and these six .sch files are the source from then on; later changes were made in the schematics themselves.
+bias_cgm, comp_sq, load_xc, cm_loop, integ_lossless and integ_lossy are hand-kept .sch files, and they are the source. They were first typed out as a grid of devices with a label on every pin and later redrawn as circuits. The redrawing kept every instance name, device parameter, net name and port order, so each netlist is the same device for device. integ_lossless and integ_lossy are also the LVS reference of the drawn layout, so any change to their netlist shows up in `signoff extract`.
 
-agc_ota.sch and peak_det.sch are generated files: xschem/gen/agc_ota.py and xschem/gen/peak_det.py type them out from a device list that holds every size with its reason, and the first lines of each .sch name its generator. Change the generator and rerun it (`python3 xschem/gen/peak_det.py`), never the .sch.
+A redrawn schematic is checked against the netlist it had before:
+
+```
+make netlists
+python3 xschem/gen/compare_netlists.py OLD_DIR build/xschem load_xc cm_loop integ_lossless integ_lossy bias_cgm comp_sq peak_det
+```
+
+The script joins continuation lines, drops comments and the xschem header, and compares the sorted instance lines of every subcircuit together with its port order. It exits 1 on any difference, which includes a new net named like net1 (a wire end that missed its pin), and 2 on a missing or empty netlist. Note that xschem draws no junction dot where four wire ends meet, so these schematics keep every junction to three ends and a plain crossing means no connection.
+
+agc_ota.sch and peak_det.sch are generated files, and the first lines of each .sch name its generator. Change the generator and rerun it (`python3 xschem/gen/peak_det.py`), never the .sch. Both generators place every device with its size and reason and draw the wires between the pins, in the same style as the hand-kept cells. peak_det.sch was also a grid at first, and its redrawn netlist is the same device for device. Its four rectifier channels and its two sign comparators are each drawn by one function, so the copies look alike side by side. The full reasons stand in the OUT0 channel and in the I comparator, and every other copy points to its original (as MS0).
 
 | Cell | Contents |
 |---|---|

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from analysis import measure  # noqa: E402
+from analysis.model_bench import MODEL_CYCLES, MODEL_SETTLE  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 LABELS = {"tt": "tt, 1.2 V, 27 C", "slow": "slow, 1.08 V, -40 C", "fast": "fast, 1.32 V, 85 C"}
@@ -56,24 +57,29 @@ def envelopes(macro, out):
     figure.savefig(out)
 
 
+def spectrum_plot(samples, cycles, xlabel, floor, title, out, linewidth):
+    db = windowed_spectrum(samples)
+    harmonics = np.arange(db.size) / cycles
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=90)
+    keep = harmonics <= 10.5
+    axis.plot(harmonics[keep], db[keep], linewidth=linewidth)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel("dBc")
+    axis.set_ylim(floor, 5)
+    axis.grid(alpha=0.3)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def output_spectrum(macro, out):
     data = measure.read_wrdata(macro / "tt" / "macro.dat", ["time", "out0", "out180"])
     t = data["time"]
     stop = t[-1]
     f0 = measure.frequency(t, data["out0"] - data["out180"], stop - 20 / 150e3, stop)
     samples = cycle_samples(t, data["out0"], f0, t[0], stop, 32)
-    db = windowed_spectrum(samples)
-    harmonics = np.arange(db.size) / 32
-    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=90)
-    keep = harmonics <= 10.5
-    axis.plot(harmonics[keep], db[keep], linewidth=0.8)
-    axis.set_xlabel(f"frequency / f0 (f0 = {f0 / 1e3:.1f} kHz, last 32 cycles)")
-    axis.set_ylabel("dBc")
-    axis.set_ylim(-120, 5)
-    axis.grid(alpha=0.3)
-    axis.set_title("OUT0 at tt (macro bench, extracted integrators)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out)
+    spectrum_plot(samples, 32, f"frequency / f0 (f0 = {f0 / 1e3:.1f} kHz, last 32 cycles)", -120,
+                  "OUT0 at tt (macro bench, extracted integrators)", out, 0.8)
 
 
 def model_spectrum(model, out):
@@ -81,21 +87,10 @@ def model_spectrum(model, out):
     t = data["time"]
     stop = t[-1]
     f0 = measure.frequency(t, data["v1"], stop - 40 / 150e3, stop)
-    cycles = int(math.floor((stop - t[0]) * f0 * 0.9))
-    cycles = min(cycles, 1000)
-    samples = cycle_samples(t, data["v1"], f0, t[0], stop, cycles)
-    db = windowed_spectrum(samples)
-    harmonics = np.arange(db.size) / cycles
-    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=90)
-    keep = harmonics <= 10.5
-    axis.plot(harmonics[keep], db[keep], linewidth=0.6)
-    axis.set_xlabel(f"frequency / f0 (f0 = {f0 / 1e3:.1f} kHz, {cycles} cycles)")
-    axis.set_ylabel("dBc")
-    axis.set_ylim(-160, 5)
-    axis.grid(alpha=0.3)
-    axis.set_title("model loop at tt, OUT0 - OUT180 (model bench, fitted to the extracted blocks)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out)
+    cycles = min(int(math.floor((stop - MODEL_SETTLE) * f0)), MODEL_CYCLES)
+    samples = cycle_samples(t, data["v1"], f0, MODEL_SETTLE, stop, cycles)
+    spectrum_plot(samples, cycles, f"frequency / f0 (f0 = {f0 / 1e3:.1f} kHz, {cycles} cycles)", -160,
+                  "model loop at tt, OUT0 - OUT180 (model bench, fitted to the extracted blocks)", out, 0.6)
 
 
 def main(argv=None):

@@ -21,7 +21,7 @@ First review
    * - With split tails the pair gives 1/(R + 2/gm), and the 1 pF loads add to C, so typical lands at 143 to 147 kHz.
      - medium
      - C1 and C2 are sized with R + 2/gm and the whole node capacitance: two antiparallel halves of cap_cmim, the next stage's gates, the detector and comparator inputs, the 1 pF loads and the wiring that the extraction of each drawn integrator carries.
-     - Row freq_typ (macro bench at tt, extracted integrators); fu_khz of the integ bench in each integrator's own configuration. The model's fitted integrator gain is not built yet (pending).
+     - Row freq_typ (macro bench at tt, extracted integrators); fu_khz of the integ bench in each integrator's own configuration; the model bench's fitted transconductance and node capacitance of each integrator (datasheet, Model) and row model_freq.
    * - With R4 = 1.15 R3 the loop starts too slowly or not at all at the nominal tail.
      - high
      - R4 is 75 kOhm against R3 = 45 kOhm. The start-up tail gives 0.36 to 0.88 e-folds a cycle over the corners (growth_per_cycle, macro bench).
@@ -45,7 +45,7 @@ First review
    * - READY has no power-on reset, and 32 cycles may come before the amplitude settles.
      - high
      - BIAS_OK from bias_cgm resets the sequencer with EN. The amplitude loop must settle within the count.
-     - Row wake_amplitude at every corner. The logic reset test with EN high during the supply ramp is not built yet (pending).
+     - Row wake_amplitude at every corner; row logic_reset (rtl/seq_reset_tb.sv starts with EN high and BIAS_OK low while every input is unknown, 0 unknown bits in 100 samples), and row logic_bench, whose cases hold BIAS_OK low at power-up and during the count.
    * - With the largest tail the tail keeps only 88 mV at the trough at slow.
      - high
      - The common mode sits at 0.62 V or above at slow and the steered tail is fixed.

@@ -4,6 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 config=$root/flow/config.mk
 results=results/ihp-sg13g2/seq/base
 export TMPDIR=/tmp

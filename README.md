@@ -49,15 +49,18 @@ The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run
 | amplitude overshoot after a 10% VREF step | 20% | all | 12.0% (slow) | extracted | met |
 | unity-gain frequency of integ_lossless (own configuration) | 110 to 220 kHz | all | 136.6 kHz (slow), 192.7 kHz (fast) | extracted | met |
 | unity-gain frequency of integ_lossy (own configuration) | 110 to 220 kHz | all | 138.2 kHz (slow), 194.2 kHz (fast) | extracted | met |
-| model frequency against transistors | 3% | all | not built | | pending |
-| sequencer bench and reset test | 0 | tt | not built | | pending |
-| sequencer flow: violations, setup and hold slack | 0 | tt | not built | | pending |
+| model frequency against transistors | 3% | all | 0.86% (slow) | model, fitted to extracted | met |
+| model SFDR over 1000 cycles (stretch) | 45 dBc | all | 46.5 dBc (slow) | model | met |
+| sequencer testbench, failed checks | 0 | tt | 0 of 4641 | RTL | met |
+| sequencer reset test, unknown output bits | 0 | tt | 0 of 100 | RTL | met |
+| sequencer flow: violations after routing | 0 | tt | 0 | flow | met |
+| sequencer flow: setup and hold slack at slow and fast, 5% derate | 0 ns | tt | 599.5 ns, 0.128 ns (fast) | flow | met |
 
-signoff/pending lists every open item with its reason: the model, the sequencer's own bench and flow and their planted faults are not built yet, and four figures that no row holds stand there with their values. `signoff run signoff/integ_lossless.toml` and `signoff run signoff/integ_lossy.toml` sign off each drawn integrator on its own (DRC, LVS, extraction and its unity-gain frequency), and both end SIGNOFF PASS. doc/datasheet.md gives every figure at each corner, the mismatch spreads at tt, slow and fast, and the corner crossings.
+signoff/pending lists every open item with its reason: figures that no row holds, with their values, and finds in files that the project can't change. `signoff run signoff/integ_lossless.toml` and `signoff run signoff/integ_lossy.toml` sign off each drawn integrator on its own (DRC, LVS, extraction and its unity-gain frequency), and both end SIGNOFF PASS. doc/datasheet.md gives every figure at each corner, the mismatch spreads at tt, slow and fast, and the corner crossings.
 
 ## Set-up
 
-The machine image provides ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT. The project also needs `signoff`, the sign-off command installed on the machine, which runs every bench at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
+The machine image provides ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenVAF, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. The project also needs `signoff`, the sign-off command installed on the machine, which runs every bench at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
 Two commands cover the work:
 
@@ -66,7 +69,7 @@ make test     # the tests of the measurements and of the layout rule script (pyt
 make check    # make test, then .ci/run, which builds everything and signs off every configuration
 ```
 
-`make all` builds the Python environment, the schematic netlists, the sequencer for d_cosim and the seeded noise source; `make layout` draws both integrators into build/layout/ and `make rules` measures LU.b and the wide-metal spacing on them. Outside CI, `make plot` runs the macro at tt and draws doc/outputs_tt.png, `make layout-plot` draws the layout pictures, `make mismatch` runs the macro's 10 mismatch samples at tt, slow and fast, and `make crossings` runs each block's bench at the crossings of the specification's ranges.
+`make all` builds the Python environment, the schematic netlists, the sequencer for d_cosim, the seeded noise source and the Verilog-A model (OpenVAF); `make layout` draws both integrators into build/layout/ and `make rules` measures LU.b and the wide-metal spacing on them. `make logic` runs the sequencer's testbench and reset test in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow; CI runs both as signoff benches. Outside CI, `make plot` runs the macro at tt, slow and fast and the model at tt and draws the datasheet's plots, `make layout-plot` draws the layout pictures, `make mismatch` runs the macro's 10 mismatch samples at tt, slow and fast, and `make crossings` runs each block's bench at the crossings of the specification's ranges.
 
 ## Layout of the repository
 
@@ -75,9 +78,11 @@ make check    # make test, then .ci/run, which builds everything and signs off e
 | xschem/ | leaf cells (xschem schematics); xschem/gen/ types out agc_ota and peak_det |
 | layout/ | Magic Tcl scripts that draw both integrators, and the rules of our own layout checks |
 | spice/ | scopesine_core and scopesine, hand-written SPICE above the leaf cells |
-| rtl/ | the wake-up sequencer (SystemVerilog) and its d_cosim wrapper |
+| rtl/ | the wake-up sequencer (SystemVerilog), its d_cosim wrapper, its testbench and reset test |
+| model/ | the Verilog-A model of the loop and the decks of the model bench |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and the script that runs it |
 | benches/ | ngspice decks, one per bench |
-| analysis/ | measurements (numpy, scipy), the benches' post scripts, the noise source, the plot, the kit-rule measurement on GDS (KLayout) |
+| analysis/ | measurements (numpy, scipy), the benches' post scripts and command benches (model fits, logic), the noise source, the plots, the kit-rule measurement on GDS (KLayout) |
 | signoff/ | the configurations of the macro and of each drawn integrator, the locked limits and the list of open items |
-| tests/ | tests of the measurements and of the layout rule script, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | tests of the measurements, the model fits, the logic runner, the netlist comparison and the layout rule script, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, notes on design failures |

@@ -2,7 +2,7 @@
 
 scopesine gives four sine outputs in quadrature near 160 kHz for the excitation path of an impedance sensor, on IHP SG13G2 with sg13_lv devices. The loop is a lossless and a lossy integrator built from source-degenerated NMOS pairs on cancelled PMOS loads, after the compact four-phase oscillator of the reference paper ("A compact CMOS realisation of a four-phase quadrature active-RC sinusoidal oscillator with single-resistance-controlled tuning", section 2). An amplitude loop holds the differential peak at 150 mV, a comparator squares OUT0, and a small sequencer raises READY once 32 cycles have been counted after the bias is up.
 
-Both integrators are drawn in Magic (layout/), and every bench that instantiates them simulates their extraction. The bias cell, detector, amplitude OTA and comparator are simulated from their schematics. Each table says which of the two a figure comes from and names the run that made it. The Verilog-A model of the loop is not built yet.
+Both integrators are drawn in Magic (layout/), and every bench that instantiates them simulates their extraction. The bias cell, detector, amplitude OTA and comparator are simulated from their schematics. A Verilog-A model of the loop, fitted at each corner from block simulations of the same circuits, carries the long spectrum. Each table says whether a figure comes from the extracted layout, the schematics or the model, and names the run that made it.
 
 ## Ports
 
@@ -75,21 +75,46 @@ The tables of this section come from `signoff sim` runs of the final circuits on
 
 The plot shows the four outputs of the macro bench at tt with the extracted integrators, drawn by analysis/plot_outputs.py as `make plot` does: EN rises at 10 us, the bias is up a few us later, the amplitude grows from the injected noise, overshoots once and settles, and READY rises at 226 us, 216 us after EN. Below, the last two cycles show each output lagging the one before by 90 degrees.
 
-### Specification, macro bench
+### Specification table
 
-`signoff sim signoff/scopesine.toml macro --corner tt,slow,fast`, extracted integrators. The margin is the distance of the worst corner from its limit, as a share of the limit.
+Every row of the specification and the project's own rows, with the figure at each corner where the row holds it. The figures are those of the clean-clone `.ci/run` (Sign-off, below); `signoff sim signoff/scopesine.toml BENCH --corner tt,slow,fast` gives the same. Extracted means a bench with the extracted integrators and the schematics of the other cells. The margin is the distance of the worst corner from its limit, as a share of the limit. Rows with samples give the worst sample.
 
-| Figure | tt | slow | fast | Limit | Margin |
-|---|---|---|---|---|---|
-| frequency (kHz) | 160.13 | 135.69 | 190.84 | 150 to 170 at tt, 110 to 220 | 5.8% at tt, 13% (fast) |
-| amplitude OUT0 - OUT180 (mV) | 148.5 | 149.0 | 144.6 | 120 to 180 | 20% (fast) |
-| amplitude OUT90 - OUT270 (mV) | 147.8 | 148.0 | 144.5 | 120 to 180 | 20% (fast) |
-| THD, worst output (%) | 0.44 | 0.58 | 0.89 | 2 (0.5 stretch at tt) | 56% (fast); stretch 12% |
-| quadrature phase error (deg) | 0.38 | 0.98 | 1.19 | 3 | 60% (fast) |
-| sustain ratio | 0.9998 | 0.9987 | 1.0003 | 0.98 to 1.02 | 0.019 (slow) |
-| EN to READY (us) | 215.7 | 255.1 | 174.6 | 500 | 49% (slow) |
-| amplitude error at READY (%) | 4.19 | 2.12 | 0.87 | 10 | 58% (tt) |
-| power, both supplies (uW) | 104.5 | 61.5 | 163.0 | 110 at tt | 5.0% |
+| Row | Figure | tt | slow | fast | Limit | Margin | Source |
+|---|---|---|---|---|---|---|---|
+| freq_typ | frequency (kHz) | 160.13 | | | 150 to 170 | 5.8% | extracted |
+| freq_corners | frequency (kHz) | 160.13 | 135.69 | 190.84 | 110 to 220 | 13% (fast) | extracted |
+| sustained | sustain ratio | 0.9998 | 0.9987 | 1.0003 | 0.98 to 1.02 | 0.019 (slow) | extracted |
+| amp_i | OUT0 - OUT180 peak (mV) | 148.5 | 149.0 | 144.6 | 120 to 180 | 20% (fast) | extracted |
+| amp_q | OUT90 - OUT270 peak (mV) | 147.8 | 148.0 | 144.5 | 120 to 180 | 20% (fast) | extracted |
+| amp_i_mismatch, amp_q_mismatch (project's) | both peaks, 10 samples (mV) | 141.1 to 159.2 | | | 120 to 180 | 12% | extracted |
+| thd | THD, worst output (%) | 0.44 | 0.58 | 0.89 | 2 | 56% (fast) | extracted |
+| thd_stretch | THD, worst output (%) | 0.44 | | | 0.5, stretch | 12% | extracted |
+| phase | quadrature phase error (deg) | 0.38 | 0.98 | 1.19 | 3 | 60% (fast) | extracted |
+| phase_mismatch | phase error, 10 samples (deg) | 0.46 | | | 3 | 85% | extracted |
+| wake_time | EN to READY (us) | 215.7 | 255.1 | 174.6 | 500 | 49% (slow) | extracted |
+| wake_amplitude | amplitude error at READY (%) | 4.19 | 2.12 | 0.87 | 10 | 58% (tt) | extracted |
+| power_run | running power (uW) | 104.5 | | | 110 | 5.0% | extracted |
+| idd_off | power-down VDD current (uA) | | | 0.209 | 1 | 79% | extracted |
+| load_lossless | gm_x / (gm_d + gds) | 0.820 | 0.815 | 0.824 | 0.9 | 8.4% (fast) | extracted |
+| load_lossy | gm_x / (gm_d + gds) | 0.820 | 0.815 | 0.823 | 0.9 | 8.6% (fast) | extracted |
+| load_lossless_mismatch, load_lossy_mismatch | the same, 30 samples a corner | 0.808 to 0.845 over all | | | 0.9 | 6.1% | extracted |
+| cm_lossless_stability | phase margin (deg) | 77.1 | 76.2 | 79.4 | 45 | 69% (slow) | extracted |
+| cm_lossy_stability | phase margin (deg) | 56.1 | 55.5 | 59.3 | 45 | 23% (slow) | extracted |
+| bias_startup | bias start-up on a 10 us ramp (us) | 7.6 | 8.3 | 7.3 | 20 | 59% (slow) | schematic |
+| agc_stability | overshoot after a 10% VREF step (%) | 8.4 | 12.0 | 1.4 | 20 | 40% (slow) | extracted |
+| model_freq | model frequency against the transistors (%) | 0.52 | 0.86 | 0.82 | 3 | 71% (slow) | model, fitted to extracted |
+| model_sfdr | SFDR over 1000 cycles (dBc) | 53.9 | 46.5 | 47.9 | 45, stretch | 1.5 dB (slow) | model |
+| logic_bench | failed checks of the sequencer testbench | 0 of 4641 | | | 0 | | RTL |
+| logic_reset | unknown output bits after reset | 0 of 100 | | | 0 | | RTL |
+| flow_route | violations after detailed routing | 0 | | | 0 | | flow |
+| flow_setup | worst setup slack, slow and fast (ns) | 599.5 | | | 0 | | flow |
+| flow_hold | worst hold slack, slow and fast (ns) | 0.128 | | | 0 | | flow |
+
+The logic and flow rows are held at one corner because RTL simulation has no process corner and the flow script times its own slow and fast corners (Sequencer, below). At fast the running power is 163 uW; the specification sets its limit at typical only.
+
+![spectrum of OUT0 at tt](spectrum_tt.png)
+
+The spectrum of OUT0 over the last 32 cycles of the macro bench at tt (extracted integrators, `make plot`, drawn by analysis/plot_datasheet.py) shows the second harmonic of the common-mode ripple and the third harmonic of the M13, M14 pair as the largest spurs.
 
 Figures that no row holds, from the same run:
 
@@ -102,7 +127,7 @@ Figures that no row holds, from the same run:
 | common-mode ripple at 2 f0 (mV) | 0.29 | 0.30 | 0.59 |
 | smallest tail drain-source voltage (mV) | 453 | 257 | 647 |
 
-The power is that of VDD alone, because the sequencer runs in d_cosim and draws no current there. Its 8 flops clocked at up to 190 kHz are estimated well under 0.1 uW. At fast the running power is 163 uW; the specification sets its limit at typical only.
+The power is that of VDD alone, because the sequencer runs in d_cosim and draws no current there. Its 8 flops clocked at up to 190 kHz are estimated well under 0.1 uW.
 
 ### Mismatch
 
@@ -121,6 +146,10 @@ Ten fixed-seed mismatch samples at each corner, extracted integrators (`make mis
 The amplitude spread comes mostly from the offsets of the OTA and of the detector's V-I followers. On the detector bench with 10 fixed-seed samples at tt (150 mV in, bias cell, a working configuration with the same peak_det netlist) VDET spreads from 242 to 257 mV, a set point of 147 to 155 mV, and the peak-to-peak ripple of VDET grows from 16 mV to 25 to 63 mV, because an offset in a V-I pair leaves a part at f0. The growth rate is left out of the samples: their offsets start the loop from a few mV, so the envelope passes from 1 mV to a fifth of its final value in fewer than the three cycles that the fit needs.
 
 ### Wake-up
+
+![wake-up envelope at each corner](wakeup_corners.png)
+
+The envelope of OUT0 - OUT180 at each corner, from the macro bench with the extracted integrators (`make plot`), grows from the injected noise by about 9 e-folds, overshoots once and settles before READY (dotted).
 
 READY rises 216 us after EN at tt, 255 us at slow and 175 us at fast, 32 SQ cycles after BIAS_OK (macro bench, extracted integrators). On the bias bench, with EN tied to a supply that ramps over 10 us, BIAS_OK rises at 5.8, 7.3 and 5.0 us and the unit current is within 5% of its final value from 7.6, 8.3 and 7.3 us (schematic). While the amplitude grows, the loop capacitor is discharged and the steering gives M13, M14 the full start-up tail; as VDET nears VREF the clamp brings VCTL to about 40 mV under VSTR and lets go, and the PI loop takes over. At READY the envelope is within 4.2, 2.1 and 0.9% of its final value, and within 7.2% over the 30 mismatch samples. The amplitude loop overshoots by 8.4, 12.0 and 1.4% after a 10% step of VREF (`signoff sim signoff/scopesine.toml agc --corner tt,slow,fast`, extracted integrators, limit 20%).
 
@@ -199,6 +228,114 @@ Areas, wiring and the DRC and LVS results are from `signoff run` on each integra
 
 ![integ_lossy layout](integ_lossy_layout.png)
 
+## Model
+
+model/scopesine.va is a behavioural model of the loop in Verilog-A, compiled by OpenVAF in the build (`make model` writes build/model/scopesine.osdi). It works on the two differential signals, v1 = OUT0 - OUT180 and v2 = OUT90 - OUT270, and holds continuous-time equations only:
+
+| Block | Module | Equation |
+|---|---|---|
+| integrators | integrator | i = imax L(gm x / imax, shape) into c dv/dt + g v, where x follows the input through the pole fg |
+| M13, M14 and the steering | steered_pair | I = itail / (1 + exp((VCTL - vs) / vk)), gneg = I / (I r3 + vt2), i = -I L(gneg v1 / I, shape) |
+| peak_det | detector | tau dVDET/dt = offset + gain (pi / 4)(abs(v1) + abs(v2)) - VDET |
+| agc_ota | ota | i = imax L(gm (VDET - VREF - offset) / imax, shape) - g (VCTL - VCTL0), into R in series with C and the shunt capacitance of VCTL |
+
+L(u, p) = u / (1 + abs(u)^p)^(1/p) is the smooth limit of a degenerated pair: slope 1 at zero, flat at 1, and sharper than tanh for a large p. The mean of (pi / 4)(abs(v1) + abs(v2)) over a cycle is the peak of a quadrature pair, so VDET settles at offset + gain times the amplitude. model/loop_model.sp closes the blocks into the loop, the lossy integrator on -v2.
+
+The model bench (`model` in signoff/scopesine.toml, analysis/model_bench.py with the decks in model/) fits every parameter at the corner that signoff gives it, from the blocks that it lists in `cell`. Each block is fed from the bias cell at the common mode that the macro gives it, with its next stage as its load, and the integrators are their extractions:
+
+- fit_integrators.sp: each integrator's transconductance and its pole from an AC run into a short across its output, the node's conductance and capacitance from an AC run of the output admittance, the pairs' limit and shape from a DC sweep of the input over 0.4 V either way, and the small-signal conductance across V1 against VCTL from DC sweeps.
+- fit_negative.sp: the lossy integrator with a slow triangle of current into V1, with M13, M14 off and at three VCTL steps where the net conductance stays positive. The mean of the rising and falling halves cancels the capacitive current and gives the static current against V1. The steering and M13, M14 parameters are fitted to both records together.
+- fit_detector.sp: VDET against quadrature sines at the estimated frequency whose peak steps from 130 to 170 mV, fitted with the detector equation driven by the same sines.
+- fit_ota.sp: the OTA's transconductance from an AC run, its output network from the output admittance up to 30 kHz (the series resistor is a long poly line with a distributed corner above that), and its limit and offset from a DC sweep of VDET with VCTL held. VCTL is held where a first short run of the model loop settles, because near the start-up clamp the offset and the output conductance change.
+
+The bench then runs the model loop for 1000 cycles after 400 us of settling, and a transistor loop of its own (loop_transistor.sp, the bias cell and scopesine_core with the extracted integrators, EN rising at 10 us, 420 us) at the same corner. Both are measured on OUT0 - OUT180: frequency from 290 to 420 us in the transistor loop and the last 40 cycles in the model, SFDR over the model's 1000 cycles. The run below is `signoff sim signoff/scopesine.toml model --corner tt,slow,fast --samples 0` (2026-12-24, 6 min 27 s wall, 17.6 min of CPU for the three corners).
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| frequency, model (kHz) | 160.83 | 136.79 | 192.13 | |
+| frequency, transistors (kHz) | 160.00 | 135.63 | 190.57 | |
+| frequency error (%) | 0.52 | 0.86 | 0.82 | 3 |
+| SFDR of the model over 1000 cycles (dBc) | 53.9 | 46.5 | 47.9 | 45, stretch |
+| amplitude OUT0 - OUT180, model (mV) | 148.3 | 148.6 | 146.5 | |
+| amplitude OUT0 - OUT180, transistors (mV) | 148.5 | 149.4 | 144.1 | |
+| THD of OUT0 - OUT180, model (%) | 0.20 | 0.48 | 0.41 | |
+| THD of OUT0 - OUT180, transistors (%) | 0.20 | 0.47 | 0.35 | |
+
+The differential THD leaves out the even harmonics of each output's common mode, which the model does not hold, so it is lower than the thd row's worst single output. The transistor loop's frequency differs from the macro bench's by up to 0.1% because it has no sequencer and a window of its own. At fast the model regulates 2.4 mV higher than the transistors, whose start-up clamp still conducts a little at the operating point (VDET - VREF is -9.0 mV in the macro bench); the model leaves the clamp out.
+
+Fitted parameters of the same run, printed by `build/venv/bin/python analysis/model_table.py build/signoff/scopesine.sim.model/spec/model`:
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| lossless Gm (uS) | 15.37 | 14.20 | 16.75 |
+| lossless Gm pole (MHz) | 2.66 | 2.36 | 3.00 |
+| lossless node conductance (uS) | 0.793 | 0.555 | 1.274 |
+| lossless node capacitance (pF) | 15.20 | 16.56 | 13.85 |
+| lossless pair limit (uA) | 11.36 | 5.53 | 12.35 |
+| lossless pair shape | 3.07 | 5.06 | 3.39 |
+| lossy Gm (uS) | 15.35 | 14.20 | 16.73 |
+| lossy Gm pole (MHz) | 41.4 | 53.2 | 33.6 |
+| lossy node conductance, M13 off (uS) | 14.79 | 13.32 | 16.32 |
+| lossy node capacitance (pF) | 15.09 | 16.40 | 13.78 |
+| lossy pair limit (uA) | 11.11 | 5.52 | 11.43 |
+| lossy pair shape | 3.13 | 5.07 | 3.33 |
+| M13, M14 steered tail (uA) | 8.31 | 9.42 | 4.05 |
+| steering midpoint (V) | 0.418 | 0.402 | 0.496 |
+| steering slope (mV) | 53.1 | 42.0 | 61.6 |
+| M13, M14 degeneration (kOhm) | 45.9 | 52.7 | 20.8 |
+| M13, M14 2 n Vt / I scale (mV) | 91.5 | 66.1 | 142.3 |
+| M13, M14 shape | 4.12 | 4.28 | 4.51 |
+| detector offset (mV) | 1.19 | -1.35 | 3.88 |
+| detector gain (VDET per V of peak) | 1.674 | 1.699 | 1.650 |
+| detector time constant (us) | 1.17 | 1.27 | 1.11 |
+| OTA gm (nS) | 107.1 | 122.8 | 99.1 |
+| OTA output limit (nA) | 50.5 | 33.7 | 54.7 |
+| OTA input offset (mV) | -2.20 | -0.70 | -6.05 |
+| OTA output conductance (nS) | 1.05 | 1.04 | 3.03 |
+| OTA series R (MOhm) | 2.89 | 3.16 | 2.64 |
+| OTA series C (pF) | 14.68 | 16.04 | 13.23 |
+| VCTL shunt capacitance (pF) | 0.60 | 0.60 | 0.60 |
+| VCTL of the OTA fit (V) | 0.417 | 0.435 | 0.351 |
+
+The M13, M14 fit is a fit and not a netlist reading: at fast its degeneration comes out at 21 kOhm against the drawn 45 kOhm, with a larger 2 n Vt / I term, and together they give the measured conductance and limit.
+
+![model spectrum at tt](model_spectrum_tt.png)
+
+The model's spectrum at tt over 1000 cycles (`make plot`, drawn by analysis/plot_datasheet.py from the model bench's tt run) has the third harmonic of the M13, M14 limit as its largest spur.
+
+The planted fault model_loads_twice adds the two 1 pF output loads to each fitted node capacitance a second time in the model netlist, as if the fit had been made on the integrator alone. The model's frequency then falls about a tenth below the transistors', and model_freq must fail at every corner.
+
+## Sequencer
+
+rtl/seq.sv is the wake-up sequencer, clocked by SQ. EN low or BIAS_OK low clears every flop at once and holds READY low, BIAS_EN follows EN without a clock, a two-stage synchroniser on SQ releases a 5-bit counter, and READY rises on the 32nd counted SQ edge, the 34th rising edge after the release.
+
+| Register | Width | Reset | Function |
+|---|---|---|---|
+| sync | 2 | 0 | reset synchroniser on SQ |
+| count | 5 | 0 | counted SQ edges |
+| READY | 1 | 0 | high from the 32nd counted edge until EN falls |
+
+The testbench rtl/seq_tb.sv runs in Icarus around a behavioural SQ whose period, duty and start can be set, and which can stop low or high and restart. A reference model counts SQ edges itself. The cases are EN rising and falling with SQ absent and running, the exact count at 136, 160 and 191 kHz and at duties of 10 to 60% (READY low on both sides of the 33rd edge and high after the 34th), BIAS_OK low at power-up and falling during and after the count, EN glitches shorter than a period, SQ stopping and restarting, a drifting period, and BIAS_EN equal to EN at all times. The reset test rtl/seq_reset_tb.sv starts four copies with every input unknown and SQ floating, EN high while the supply ramps and BIAS_OK low, and samples every output bit 100 times after reset asserts and releases. analysis/logic_bench.py runs both (`make logic`, or the `logic` bench in signoff):
+
+| Figure | Value |
+|---|---|
+| checks of the testbench, failed | 4641, 0 |
+| samples of the reset test, unknown or floating output bits | 100, 0 |
+
+With a copy of seq.sv whose READY flop has no reset, the reset test counts 100 unknown bits, and with the planted fault logic_count_short (the count compared with 30 instead of 31) the testbench fails 121 checks.
+
+flow/run_flow.sh takes seq through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, flow/config.mk) at a 1 MHz clock on SQ, with the slow and fast corners, a 5% derate in flow/constraint.sdc and a hold margin of 0.1 ns, and then times the final database in one OpenROAD session a corner (`make flow`, or the `flow` bench in signoff, 43 s):
+
+| Figure | Value |
+|---|---|
+| cells after synthesis, after the flow | 27 (8 flops), 34 |
+| die, core (um) | 92.16 x 94.5, 3266 um2 of core |
+| violations after detailed routing | 0 |
+| worst setup slack (ns) | 599.5 at slow (EN to BIAS_EN), 599.7 at fast |
+| worst hold slack (ns) | 0.128 at fast (counter to counter), 0.372 at slow |
+
+The kit's standard-cell Liberty has its slow view at 1.08 V and 125 C and its fast view at 1.32 V and -40 C, so the flow is timed at those and not at the specification's -40 C and 85 C. One parasitics file serves both corners. The stock power grid needs a core of about 54 um or more, so the die is larger than the cells need. EN and BIAS_OK are asynchronous and have a one-period bound with no hold or removal check.
+
 ## Blocks
 
 | Block | Current at tt | Source |
@@ -214,12 +351,13 @@ The integrators, agc_ota and the bias cell's own branches take the rest; no benc
 
 | View | Where | Made by |
 |---|---|---|
-| schematics | xschem/*.sch | hand-written; agc_ota and peak_det typed out by xschem/gen/ |
+| schematics | xschem/*.sch | drawn as circuits; bias_cgm, load_xc, cm_loop, integ_lossless, integ_lossy and comp_sq are hand-kept, agc_ota and peak_det are typed out by xschem/gen/ |
 | SPICE netlists | build/xschem/*.spice | `make netlists` (xschem) |
 | layouts (GDS) | build/layout/integ_lossless.gds, integ_lossy.gds | `make layout` (Magic, KLayout) |
 | extracted netlists | build/signoff/scopesine/netlists/ | `signoff run` (Magic extraction with wiring capacitance) |
 | RTL of the sequencer | rtl/seq.sv | hand-written; `make rtl` builds it for d_cosim |
-| Verilog-A model | | not built yet (signoff/pending) |
+| Verilog-A model | model/scopesine.va, model/loop_model.sp | hand-written; `make model` compiles it with OpenVAF into build/model/scopesine.osdi |
+| sequencer flow views (DEF, GDS, netlist) | build/flow/results/ihp-sg13g2/seq/base/ | `make flow` (ORFS) |
 
 ## Benchmark
 

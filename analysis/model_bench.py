@@ -283,21 +283,23 @@ def fits_and_loops(work, loop):
     params.update(fit_ota(work))
     short = run_model(work, params, vctl_reg, MODEL_SETTLE + MODEL_SHORT_CYCLES * period, period)
     settled = short["time"] >= short["time"][-1] - 20 * period
+    model_period = 1 / measure.frequency(short["time"], short["v1"], short["time"][-1] - 20 * period,
+                                         short["time"][-1])
     vctl_reg = float(np.mean(short["vctl"][settled]))
     values["vctl_reg"] = vctl_reg
     write_params(work / "fit_values.spice", values)
     run(work, "fit_ota.sp", ["ota_gm.dat", "ota_y.dat", "ota_dc.dat"])
     params.update(fit_ota(work))
 
-    # model loop: settling, then whole cycles for the spectrum; the model may run a few
-    # per cent below the estimate
-    stop = MODEL_SETTLE + 1.03 * MODEL_CYCLES * period
-    model = run_model(work, params, vctl_reg, stop, period)
+    # model loop: settling, then whole cycles for the spectrum at the short run's own
+    # frequency, which may lie well away from the estimate
+    stop = MODEL_SETTLE + 1.02 * MODEL_CYCLES * model_period
+    model = run_model(work, params, vctl_reg, stop, model_period)
 
     finish(work, "loop_transistor.sp", *loop, ["loop_transistor.dat"])
 
     stop = model["time"][-1]
-    model_loop = loop_figures(model["time"], model["v1"], model["v2"], stop - 40 * period, stop)
+    model_loop = loop_figures(model["time"], model["v1"], model["v2"], stop - 40 * model_period, stop)
     sfdr = measure.sfdr(model["time"], model["v1"], model_loop["freq_hz"], MODEL_SETTLE, stop, MODEL_CYCLES)
 
     transistor = measure.read_wrdata(work / "loop_transistor.dat",

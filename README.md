@@ -23,7 +23,7 @@ The frequency follows f0 = 1/(2 pi sqrt(C1' C2' (R1 + 2/gm1)(R2 + 2/gm9))), with
 
 ## Results
 
-The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-24, 17 min 1 s on 8 cores), which ended SIGNOFF OPEN with only the items of signoff/pending failing. Both integrators are drawn, and every bench that instantiates them simulates their extraction; the bias cell, detector, amplitude OTA and comparator are simulated from their schematics, in ngspice with the kit's models. The Source column says which. Worst means the worst corner of the row, or the worst sample for the rows with mismatch samples.
+The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-24, 30 min 23 s on 8 cores), in which all 28 rows passed. That run ended SIGNOFF FAIL on one planted fault, model_loads_twice, whose bench stopped instead of failing its row; the datasheet (Sign-off) gives the cause and the change since, which CI has not run yet. Both integrators are drawn, and every bench that instantiates them simulates their extraction; the bias cell, detector, amplitude OTA and comparator are simulated from their schematics, in ngspice with the kit's models. The Source column says which. Worst means the worst corner of the row, or the worst sample for the rows with mismatch samples.
 
 | Figure | Limit | Corners | Worst | Source | Status |
 |---|---|---|---|---|---|

@@ -365,14 +365,12 @@ One macro run at tt with the extracted integrators takes 4 min 44 s of one core 
 
 ## Sign-off
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-24, commit "Share the envelope's first-rise window...") took 17 min 1 s on 8 cores and passed; the run before it, on the commit that gave the steering source its headroom, gave the same figures in 16 min 33 s. It builds everything from source, runs `make test` (85 tests pass), measures the kit rules on both layouts, and runs `signoff run` on each configuration:
+`.ci/run` on a clean clone with an empty HOME (2026-12-24, commit "Document the model, the sequencer's benches and flow...") took 30 min 23 s on 8 cores and exited 1. It built everything from source, ran `make test` (123 tests pass) and the kit-rule measurement, and ran `signoff run` on each configuration:
 
 | Configuration | Verdict | What is open |
 |---|---|---|
-| signoff/integ_lossless.toml | SIGNOFF PASS | nothing; the planted layout fault (one source of each M2 unit strapped to S1A) fails LVS as it must |
+| signoff/integ_lossless.toml | SIGNOFF PASS | nothing; the planted layout fault fails LVS as it must |
 | signoff/integ_lossy.toml | SIGNOFF PASS | nothing |
-| signoff/scopesine.toml | SIGNOFF OPEN | the rows of the model, the sequencer's bench and reset test and its flow, which are not built yet (signoff/pending); 22 of 28 rows met, and the planted load fault (cross pair wider than the diode) fails load_lossless as it must |
+| signoff/scopesine.toml | SIGNOFF FAIL | all 28 rows passed; of the three planted faults, load_cross_wide and logic_count_short were caught, and model_loads_twice was not, because the faulted model runs 11% slow and its record then held 906 cycles, not the 1000 that the SFDR needs, so the bench stopped instead of failing the row |
 
-Only SIGNOFF PASS is signed off. The macro's configuration stays open until the model and the sequencer's own benches are built.
-
-
+The model bench now sets the length of its long record from the frequency of its own short run. That change was run on the faulted and the clean model at tt only, and the whole of CI has not been run on it yet. Only SIGNOFF PASS is signed off.

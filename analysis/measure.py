@@ -84,7 +84,7 @@ def _whole_cycles(f0, start, stop, min_cycles, what):
     return cycles
 
 
-def _resample_cycles(t, v, f0, start, stop, min_cycles, what):
+def resample_cycles(t, v, f0, start, stop, min_cycles, what):
     """Uniform samples over the last whole cycles of the window, end point excluded."""
     t, v = _as_waveform(t, v, what)
     _check_window(t, start, stop, what)
@@ -196,13 +196,21 @@ def frequency(t, v, start, stop):
 
 def thd(t, v, f0, start, stop):
     """THD in percent, harmonics 2 to 10, over the last whole cycles (at least 16) before stop."""
-    samples, cycles = _resample_cycles(t, v, f0, start, stop, THD_MIN_CYCLES, "thd")
+    samples, cycles = resample_cycles(t, v, f0, start, stop, THD_MIN_CYCLES, "thd")
     samples = samples - samples.mean()
     fundamental, _ = _harmonic(samples, cycles, 1)
     if fundamental <= 0:
         raise MeasurementError("thd: no fundamental at the given frequency")
     power = sum(_harmonic(samples, cycles, order)[0] ** 2 for order in range(2, 11))
     return 100.0 * math.sqrt(power) / fundamental
+
+
+def windowed_spectrum(samples):
+    """Magnitude spectrum of samples less their mean, under a 4-term Blackman-Harris window."""
+    phase = 2 * np.pi * np.arange(samples.size) / samples.size
+    window = (0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase)
+              - 0.01168 * np.cos(3 * phase))
+    return np.abs(np.fft.rfft((samples - samples.mean()) * window))
 
 
 # Spurs within this many bins of the fundamental or of DC are the window's own main lobe.
@@ -215,13 +223,8 @@ def sfdr(t, v, f0, start, stop, min_cycles):
     The record is resampled on whole cycles and windowed (4-term Blackman-Harris),
     and the largest bin outside the main lobes of DC and the fundamental is the spur.
     """
-    samples, cycles = _resample_cycles(t, v, f0, start, stop, min_cycles, "sfdr")
-    samples = samples - samples.mean()
-    n = np.arange(samples.size)
-    phase = 2 * np.pi * n / samples.size
-    window = (0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase)
-              - 0.01168 * np.cos(3 * phase))
-    spectrum = np.abs(np.fft.rfft(samples * window))
+    samples, cycles = resample_cycles(t, v, f0, start, stop, min_cycles, "sfdr")
+    spectrum = windowed_spectrum(samples)
     lobe = slice(cycles - SFDR_GUARD_BINS, cycles + SFDR_GUARD_BINS + 1)
     fundamental = spectrum[lobe].max()
     if fundamental <= 0:
@@ -244,7 +247,7 @@ def phases(t, outs, f0, start, stop, min_cycles=4):
         raise MeasurementError(f"phase: need 4 outputs, got {len(outs)}")
     result = []
     for index, v in enumerate(outs):
-        samples, cycles = _resample_cycles(t, v, f0, start, stop, min_cycles, f"phase, output {index}")
+        samples, cycles = resample_cycles(t, v, f0, start, stop, min_cycles, f"phase, output {index}")
         amplitude, angle = _harmonic(samples - samples.mean(), cycles, 1)
         if amplitude <= 0:
             raise MeasurementError(f"phase: output {index} has no component at f0")
@@ -278,7 +281,7 @@ def phase_error(t, outs, f0, start, stop):
 def common_mode_ripple(t, vp, vn, f0, start, stop):
     """Peak volts of the 2 f0 component of (vp + vn) / 2 over whole cycles."""
     t, (vp, vn) = _as_waveforms(t, [vp, vn], "common mode")
-    samples, cycles = _resample_cycles(t, (vp + vn) / 2, f0, start, stop, 4, "common mode")
+    samples, cycles = resample_cycles(t, (vp + vn) / 2, f0, start, stop, 4, "common mode")
     amplitude, _ = _harmonic(samples - samples.mean(), cycles, 2)
     return amplitude
 

@@ -33,7 +33,8 @@ MODEL_SHORT_CYCLES = 200
 MODEL_POINTS_PER_CYCLE = 100
 MODEL_START_AMPLITUDE = 0.14
 
-DECKS = ["fit_integrators.sp", "fit_negative.sp", "fit_detector.sp", "fit_ota.sp", "loop_model.sp", "loop_transistor.sp"]
+# loop_model.sp is written into the run folder by run_model, with its step and stop
+DECKS = ["fit_integrators.sp", "fit_negative.sp", "fit_detector.sp", "fit_ota.sp", "loop_transistor.sp"]
 
 
 class BenchError(RuntimeError):
@@ -203,7 +204,7 @@ def fit_steering(work, params, vctl, conductance):
     target = -params["g1"] * params["c2"] / params["c1"]
     vctl_reg = vctl_at(vctl, conductance, target, "the conductance of oscillation")
     return {"neg_itail": steer["itail"], "neg_vs": steer["vs"], "neg_vk": steer["vk"], "neg_r3": steer["r3"],
-            "neg_vt2": steer["vt2"], "neg_shape": steer["shape"], "g2_off": conductance[-1]}, vctl_reg
+            "neg_vt2": steer["vt2"], "neg_shape": steer["shape"]}, vctl_reg
 
 
 def fit_detector(work):
@@ -242,8 +243,7 @@ def loop_figures(t, v1, v2, start, stop):
 
 def run_model(work, params, vctl_reg, stop, period):
     """The model loop from its fitted parameters, with the OTA's output level at vctl_reg."""
-    values = {name: value for name, value in params.items() if name != "g2_off"}
-    values.update({"vref": VREF, "vctl_reg": vctl_reg, "start_amp": MODEL_START_AMPLITUDE})
+    values = dict(params, vref=VREF, vctl_reg=vctl_reg, start_amp=MODEL_START_AMPLITUDE)
     write_params(work / "model_values.spice", values)
     deck = (ROOT / "model/loop_model.sp").read_text()
     deck = deck.replace("$&tstep_value", f"{period / MODEL_POINTS_PER_CYCLE:.9g}")
@@ -319,7 +319,7 @@ def main():
     loop = None
     try:
         prepare(work)
-        write_params(work / "fit_values.spice", {"vref": VREF})
+        write_params(work / "loop_values.spice", {"vref": VREF})
 
         # The transistor loop is the long run, so it goes alongside the fits.
         loop = start(work, "loop_transistor.sp")

@@ -2,7 +2,6 @@
 """Draws the datasheet's wake-up envelopes, the spectrum of OUT0 at tt and the model's long spectrum."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -19,23 +18,6 @@ from analysis.model_bench import MODEL_CYCLES, MODEL_SETTLE  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 LABELS = {"tt": "tt, 1.2 V, 27 C", "slow": "slow, 1.08 V, -40 C", "fast": "fast, 1.32 V, 85 C"}
-
-
-def windowed_spectrum(samples):
-    """Spectrum in dB against its largest bin, 4-term Blackman-Harris window."""
-    phase = 2 * np.pi * np.arange(samples.size) / samples.size
-    window = 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
-    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window))
-    return 20 * np.log10(np.maximum(spectrum / spectrum.max(), 1e-12))
-
-
-def cycle_samples(t, v, f0, start, stop, cycles):
-    """Uniform samples, 128 a cycle, over the last whole cycles before stop."""
-    begin = stop - cycles / f0
-    if begin < start or begin < t[0]:
-        raise measure.MeasurementError(f"the record holds fewer than {cycles} cycles before {stop:.6g} s")
-    grid = begin + np.arange(cycles * 128) / (128 * f0)
-    return np.interp(grid, t, v)
 
 
 def envelopes(macro, out):
@@ -58,7 +40,8 @@ def envelopes(macro, out):
 
 
 def spectrum_plot(samples, cycles, xlabel, floor, title, out, linewidth):
-    db = windowed_spectrum(samples)
+    spectrum = measure.windowed_spectrum(samples)
+    db = 20 * np.log10(np.maximum(spectrum / spectrum.max(), 1e-12))
     harmonics = np.arange(db.size) / cycles
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=90)
     keep = harmonics <= 10.5
@@ -77,8 +60,8 @@ def output_spectrum(macro, out):
     t = data["time"]
     stop = t[-1]
     f0 = measure.frequency(t, data["out0"] - data["out180"], stop - 20 / 150e3, stop)
-    samples = cycle_samples(t, data["out0"], f0, t[0], stop, 32)
-    spectrum_plot(samples, 32, f"frequency / f0 (f0 = {f0 / 1e3:.1f} kHz, last 32 cycles)", -120,
+    samples, cycles = measure.resample_cycles(t, data["out0"], f0, stop - 32 / f0, stop, 32, "OUT0 spectrum")
+    spectrum_plot(samples, cycles, f"frequency / f0 (f0 = {f0 / 1e3:.1f} kHz, last 32 cycles)", -120,
                   "OUT0 at tt (macro bench, extracted integrators)", out, 0.8)
 
 
@@ -87,8 +70,7 @@ def model_spectrum(model, out):
     t = data["time"]
     stop = t[-1]
     f0 = measure.frequency(t, data["v1"], stop - 40 / 150e3, stop)
-    cycles = min(int(math.floor((stop - MODEL_SETTLE) * f0)), MODEL_CYCLES)
-    samples = cycle_samples(t, data["v1"], f0, MODEL_SETTLE, stop, cycles)
+    samples, cycles = measure.resample_cycles(t, data["v1"], f0, MODEL_SETTLE, stop, MODEL_CYCLES, "model spectrum")
     spectrum_plot(samples, cycles, f"frequency / f0 (f0 = {f0 / 1e3:.1f} kHz, {cycles} cycles)", -160,
                   "model loop at tt, OUT0 - OUT180 (model bench, fitted to the extracted blocks)", out, 0.6)
 

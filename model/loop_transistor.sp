@@ -3,7 +3,7 @@ scopesine model bench: the transistor loop at the same corner, bias cell and cor
 .include header.spice
 .include cells.spice
 .include scopesine_core.spice
-.include fit_values.spice
+.include loop_values.spice
 
 vsupply vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 10u 0 10.02u {vdd})

@@ -53,7 +53,7 @@ First review
    * - 33 macro runs of 5 minutes would take most of the CI time.
      - medium
      - Mismatch of the phase at typical only, noise over the first 100 us, 500 us runs at reltol 5e-4.
-     - The datasheet (Benchmark) records the CPU time of one macro run: 4 min 44 s with the extracted integrators, over the 2 minute aim (signoff/pending). The whole .ci/run on a clean clone took 17 min 1 s on 8 cores (2026-12-24).
+     - The datasheet (Benchmark) records the CPU time of one macro run: 4 min 44 s with the extracted integrators, over the 2 minute aim (signoff/pending). The whole .ci/run on a clean clone took 30 min 0 s on 8 cores (2026-12-24), of which the planted faults, run after every row, took 8.4 min.
 
 Second review
 -------------

@@ -23,7 +23,7 @@ The frequency follows f0 = 1/(2 pi sqrt(C1' C2' (R1 + 2/gm1)(R2 + 2/gm9))), with
 
 ## Results
 
-The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-24, 30 min 23 s on 8 cores), in which all 28 rows passed. That run ended SIGNOFF FAIL on one planted fault, model_loads_twice, whose bench stopped instead of failing its row; the datasheet (Sign-off) gives the cause and the change since, which CI has not run yet. Both integrators are drawn, and every bench that instantiates them simulates their extraction; the bias cell, detector, amplitude OTA and comparator are simulated from their schematics, in ngspice with the kit's models. The Source column says which. Worst means the worst corner of the row, or the worst sample for the rows with mismatch samples.
+The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-24, commit "Share the windowed spectrum...", 30 min 0 s on 8 cores), which ended SIGNOFF PASS: all 28 rows are met and each of the three planted faults fails its row. Both integrators are drawn, and every bench that instantiates them simulates their extraction; the bias cell, detector, amplitude OTA and comparator are simulated from their schematics, in ngspice with the kit's models. The Source column says which. Worst means the worst corner of the row, or the worst sample for the rows with mismatch samples.
 
 | Figure | Limit | Corners | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -32,11 +32,11 @@ The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run
 | sustain ratio | 0.98 to 1.02 | all | 0.9987 (slow) | extracted | met |
 | amplitude OUT0 - OUT180 | 120 to 180 mV | all | 144.6 mV (fast) | extracted | met |
 | amplitude OUT90 - OUT270 | 120 to 180 mV | all | 144.5 mV (fast) | extracted | met |
-| amplitude, 10 mismatch samples (project's row) | 120 to 180 mV | tt | 141.1 mV (OUT90 - OUT270), 159.2 mV (OUT0 - OUT180) | extracted | met |
+| amplitude, 10 mismatch samples (project's row) | 120 to 180 mV | tt | 139.4 mV (OUT90 - OUT270), 160.1 mV (OUT0 - OUT180) | extracted | met |
 | THD, worst output | 2% | all | 0.89% (fast) | extracted | met |
 | THD at typical (stretch) | 0.5% | tt | 0.44% | extracted | met |
 | quadrature phase error | 3 deg | all | 1.19 deg (fast) | extracted | met |
-| phase error, 10 mismatch samples | 3 deg | tt | 0.46 deg | extracted | met |
+| phase error, 10 mismatch samples | 3 deg | tt | 0.45 deg | extracted | met |
 | EN to READY | 500 us | all | 255 us (slow) | extracted | met |
 | amplitude error at READY | 10% | all | 4.2% (tt) | extracted | met |
 | running power | 110 uW | tt | 104.5 uW | extracted | met |
@@ -46,7 +46,7 @@ The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run
 | common-mode loop phase margin, lossless | 45 deg | all | 76.2 deg (slow) | extracted | met |
 | common-mode loop phase margin, lossy | 45 deg | all | 55.5 deg (slow) | extracted | met |
 | bias start-up | 20 us | all | 8.3 us (slow) | schematic | met |
-| amplitude overshoot after a 10% VREF step | 20% | all | 12.0% (slow) | extracted | met |
+| amplitude overshoot after a 10% VREF step | 20% | all | 11.9% (slow) | extracted | met |
 | unity-gain frequency of integ_lossless (own configuration) | 110 to 220 kHz | all | 136.6 kHz (slow), 192.7 kHz (fast) | extracted | met |
 | unity-gain frequency of integ_lossy (own configuration) | 110 to 220 kHz | all | 138.2 kHz (slow), 194.2 kHz (fast) | extracted | met |
 | model frequency against transistors | 3% | all | 0.86% (slow) | model, fitted to extracted | met |
@@ -56,7 +56,7 @@ The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run
 | sequencer flow: violations after routing | 0 | tt | 0 | flow | met |
 | sequencer flow: setup and hold slack at slow and fast, 5% derate | 0 ns | tt | 599.5 ns, 0.128 ns (fast) | flow | met |
 
-signoff/pending lists every open item with its reason: figures that no row holds, with their values, and finds in files that the project can't change. `signoff run signoff/integ_lossless.toml` and `signoff run signoff/integ_lossy.toml` sign off each drawn integrator on its own (DRC, LVS, extraction and its unity-gain frequency), and both end SIGNOFF PASS. doc/datasheet.md gives every figure at each corner, the mismatch spreads at tt, slow and fast, and the corner crossings.
+signoff/pending names no row of the specification; it lists figures that no row holds, with their values, and finds in files that the project can't change. `signoff run signoff/integ_lossless.toml` and `signoff run signoff/integ_lossy.toml` sign off each drawn integrator on its own (DRC, LVS, extraction and its unity-gain frequency), and both end SIGNOFF PASS. doc/datasheet.md gives every figure at each corner, the mismatch spreads at tt, slow and fast, and the corner crossings.
 
 ## Set-up
 

@@ -86,11 +86,11 @@ Every row of the specification and the project's own rows, with the figure at ea
 | sustained | sustain ratio | 0.9998 | 0.9987 | 1.0003 | 0.98 to 1.02 | 0.019 (slow) | extracted |
 | amp_i | OUT0 - OUT180 peak (mV) | 148.5 | 149.0 | 144.6 | 120 to 180 | 20% (fast) | extracted |
 | amp_q | OUT90 - OUT270 peak (mV) | 147.8 | 148.0 | 144.5 | 120 to 180 | 20% (fast) | extracted |
-| amp_i_mismatch, amp_q_mismatch (project's) | both peaks, 10 samples (mV) | 141.1 to 159.2 | | | 120 to 180 | 12% | extracted |
+| amp_i_mismatch, amp_q_mismatch (project's) | both peaks, 10 samples (mV) | 139.4 to 160.1 | | | 120 to 180 | 11% | extracted |
 | thd | THD, worst output (%) | 0.44 | 0.58 | 0.89 | 2 | 56% (fast) | extracted |
 | thd_stretch | THD, worst output (%) | 0.44 | | | 0.5, stretch | 12% | extracted |
 | phase | quadrature phase error (deg) | 0.38 | 0.98 | 1.19 | 3 | 60% (fast) | extracted |
-| phase_mismatch | phase error, 10 samples (deg) | 0.46 | | | 3 | 85% | extracted |
+| phase_mismatch | phase error, 10 samples (deg) | 0.45 | | | 3 | 85% | extracted |
 | wake_time | EN to READY (us) | 215.7 | 255.1 | 174.6 | 500 | 49% (slow) | extracted |
 | wake_amplitude | amplitude error at READY (%) | 4.19 | 2.12 | 0.87 | 10 | 58% (tt) | extracted |
 | power_run | running power (uW) | 104.5 | | | 110 | 5.0% | extracted |
@@ -101,7 +101,7 @@ Every row of the specification and the project's own rows, with the figure at ea
 | cm_lossless_stability | phase margin (deg) | 77.1 | 76.2 | 79.4 | 45 | 69% (slow) | extracted |
 | cm_lossy_stability | phase margin (deg) | 56.1 | 55.5 | 59.3 | 45 | 23% (slow) | extracted |
 | bias_startup | bias start-up on a 10 us ramp (us) | 7.6 | 8.3 | 7.3 | 20 | 59% (slow) | schematic |
-| agc_stability | overshoot after a 10% VREF step (%) | 8.4 | 12.0 | 1.4 | 20 | 40% (slow) | extracted |
+| agc_stability | overshoot after a 10% VREF step (%) | 8.4 | 11.9 | 1.4 | 20 | 40% (slow) | extracted |
 | model_freq | model frequency against the transistors (%) | 0.52 | 0.86 | 0.82 | 3 | 71% (slow) | model, fitted to extracted |
 | model_sfdr | SFDR over 1000 cycles (dBc) | 53.9 | 46.5 | 47.9 | 45, stretch | 1.5 dB (slow) | model |
 | logic_bench | failed checks of the sequencer testbench | 0 of 4641 | | | 0 | | RTL |
@@ -248,7 +248,7 @@ The model bench (`model` in signoff/scopesine.toml, analysis/model_bench.py with
 - fit_detector.sp: VDET against quadrature sines at the estimated frequency whose peak steps from 130 to 170 mV, fitted with the detector equation driven by the same sines.
 - fit_ota.sp: the OTA's transconductance from an AC run, its output network from the output admittance up to 30 kHz (the series resistor is a long poly line with a distributed corner above that), and its limit and offset from a DC sweep of VDET with VCTL held. VCTL is held where a first short run of the model loop settles, because near the start-up clamp the offset and the output conductance change.
 
-The bench then runs the model loop for 1000 cycles after 400 us of settling, and a transistor loop of its own (loop_transistor.sp, the bias cell and scopesine_core with the extracted integrators, EN rising at 10 us, 420 us) at the same corner. Both are measured on OUT0 - OUT180: frequency from 290 to 420 us in the transistor loop and the last 40 cycles in the model, SFDR over the model's 1000 cycles. The run below is `signoff sim signoff/scopesine.toml model --corner tt,slow,fast --samples 0` (2026-12-24, 6 min 27 s wall, 17.6 min of CPU for the three corners).
+The bench first runs the model loop for 200 cycles to find where it settles and at what frequency, then for 1000 cycles and 2% more after 400 us of settling, and a transistor loop of its own (loop_transistor.sp, the bias cell and scopesine_core with the extracted integrators, EN rising at 10 us, 420 us) at the same corner. Both are measured on OUT0 - OUT180: frequency from 290 to 420 us in the transistor loop and the last 40 cycles in the model, SFDR over every whole cycle of the model after the settling, 1000 at least. The figures below are those of the clean-clone CI run (Sign-off); the fitted parameters come from `signoff sim signoff/scopesine.toml model --corner tt,slow,fast --samples 0` (2026-12-24, 6 min 27 s wall, 17.6 min of CPU for the three corners), whose figures differ from CI's by at most 0.1 mV of model amplitude.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -256,7 +256,7 @@ The bench then runs the model loop for 1000 cycles after 400 us of settling, and
 | frequency, transistors (kHz) | 160.00 | 135.63 | 190.57 | |
 | frequency error (%) | 0.52 | 0.86 | 0.82 | 3 |
 | SFDR of the model over 1000 cycles (dBc) | 53.9 | 46.5 | 47.9 | 45, stretch |
-| amplitude OUT0 - OUT180, model (mV) | 148.3 | 148.6 | 146.5 | |
+| amplitude OUT0 - OUT180, model (mV) | 148.3 | 148.7 | 146.5 | |
 | amplitude OUT0 - OUT180, transistors (mV) | 148.5 | 149.4 | 144.1 | |
 | THD of OUT0 - OUT180, model (%) | 0.20 | 0.48 | 0.41 | |
 | THD of OUT0 - OUT180, transistors (%) | 0.20 | 0.47 | 0.35 | |
@@ -301,7 +301,7 @@ The M13, M14 fit is a fit and not a netlist reading: at fast its degeneration co
 
 ![model spectrum at tt](model_spectrum_tt.png)
 
-The model's spectrum at tt over 1000 cycles (`make plot`, drawn by analysis/plot_datasheet.py from the model bench's tt run) has the third harmonic of the M13, M14 limit as its largest spur.
+The model's spectrum at tt over the whole cycles after its settling (1026 in this run, which made its record 3% longer than the present bench; `make plot`, drawn by analysis/plot_datasheet.py from the model bench's tt run) has the third harmonic of the M13, M14 limit as its largest spur.
 
 The planted fault model_loads_twice adds the two 1 pF output loads to each fitted node capacitance a second time in the model netlist, as if the fit had been made on the integrator alone. The model's frequency then falls about a tenth below the transistors', and model_freq must fail at every corner.
 
@@ -361,16 +361,16 @@ The integrators, agc_ota and the bias cell's own branches take the rest; no benc
 
 ## Benchmark
 
-One macro run at tt with the extracted integrators takes 4 min 44 s of one core (user time, AMD EPYC), with 22959 accepted time points and 94481 transient iterations. It was run from the deck that signoff wrote, with `rusage` added, while other runs shared the machine. That is over the 2 minute aim of the plan (first review, CI time): the first cut with schematic integrators and a smaller detector took 1 min 31 s. The extraction's wiring capacitances and the detector's 110 devices make up the difference.
+One macro run at tt with the extracted integrators takes 4 min 44 s of one core (user time, AMD EPYC), with 22959 accepted time points and 94481 transient iterations. It was run from the deck that signoff wrote, with `rusage` added, while other runs shared the machine. That is over the 2 minute aim of the plan (first review, CI time): the first cut with schematic integrators and a smaller detector took 1 min 31 s. The extraction's wiring capacitances and the detector's 110 devices make up the difference. The model bench takes 5.9 min of CPU a corner, mostly its own transistor loop, which runs beside the fits (`signoff sim signoff/scopesine.toml model --corner tt,slow,fast`, 6 min 27 s wall).
 
 ## Sign-off
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-24, commit "Document the model, the sequencer's benches and flow...") took 30 min 23 s on 8 cores and exited 1. It built everything from source, ran `make test` (123 tests pass) and the kit-rule measurement, and ran `signoff run` on each configuration:
+`.ci/run` on a clean clone with an empty HOME (2026-12-24, commit "Share the windowed spectrum...") took 30 min 0 s on 8 cores and exited 0. It builds everything from source, runs `make test` (123 tests pass) and the kit-rule measurement, and runs `signoff run` on each configuration:
 
-| Configuration | Verdict | What is open |
+| Configuration | Verdict | Planted faults |
 |---|---|---|
-| signoff/integ_lossless.toml | SIGNOFF PASS | nothing; the planted layout fault fails LVS as it must |
-| signoff/integ_lossy.toml | SIGNOFF PASS | nothing |
-| signoff/scopesine.toml | SIGNOFF FAIL | all 28 rows passed; of the three planted faults, load_cross_wide and logic_count_short were caught, and model_loads_twice was not, because the faulted model runs 11% slow and its record then held 906 cycles, not the 1000 that the SFDR needs, so the bench stopped instead of failing the row |
+| signoff/integ_lossless.toml | SIGNOFF PASS | layout_centroid_source (one source of each M2 unit strapped to S1A) fails LVS |
+| signoff/integ_lossy.toml | SIGNOFF PASS | |
+| signoff/scopesine.toml | SIGNOFF PASS, 28 of 28 rows | load_cross_wide fails load_lossless, logic_count_short fails logic_bench, model_loads_twice fails model_freq |
 
-The model bench now sets the length of its long record from the frequency of its own short run. That change was run on the faulted and the clean model at tt only, and the whole of CI has not been run on it yet. Only SIGNOFF PASS is signed off.
+The run before it, on the commit that added the model and the sequencer's benches, met every row too but ended SIGNOFF FAIL, because the model bench stopped on model_loads_twice instead of failing the row (failure note on the model fits). In the spec check the macro's mismatch samples at tt now span 139.4 to 160.1 mV; the redrawn schematics list their devices in another order, so the fixed-seed samples draw other values than the `make mismatch` run of the Mismatch table, which was made before the redrawing.

@@ -5,3 +5,7 @@ The first fit of the negative conductance held V1 with a voltage source and swep
 # model bench: OTA fitted at the start-up clamp
 
 At fast the first fit held the OTA's output at the VCTL of the small-signal estimate, 0.24 V, where the start-up clamp conducts. The fit then gave an output conductance of 21 nS and an offset of -16 mV, and the model loop settled at 155 mV against the transistors' 144 mV. The OTA is now fitted at the VCTL where a first 200-cycle run of the model settles, 0.35 V at fast, and the model gives 146.5 mV.
+
+# model bench: record too short for a slow model
+
+The long model run was first sized from the frequency that the fitted Gm and C give. With the planted fault model_loads_twice the model ran 11% below that estimate, its record held 906 whole cycles, and the SFDR measurement stopped the bench, so the fault's row was not judged at all. The long run now takes its length from the frequency of the bench's own 200-cycle model run, and the faulted copy gives a frequency error of 11.2% at tt, which fails model_freq as it must.

@@ -21,14 +21,15 @@ cl1 out90 0 1p
 cl2 out180 0 1p
 cl3 out270 0 1p
 
-* Each sense input is closed for DC through 1 MH and driven for AC through 1 F.
+* Each sense input is closed for DC through 1 MH and driven for AC through 1 F. The lossy
+* integrator senses the midpoint of R4, as in the macro.
 lla out90 cma_ll 1e6
 llb out270 cmb_ll 1e6
 cla inj_ll cma_ll 1
 clb inj_ll cmb_ll 1
 vinj_ll inj_ll 0 dc 0 ac 1
-lya out0 cma_ly 1e6
-lyb out180 cmb_ly 1e6
+lya vcm cma_ly 1e6
+lyb vcm cmb_ly 1e6
 cya inj_ly cma_ly 1
 cyb inj_ly cmb_ly 1
 vinj_ly inj_ly 0 dc 0 ac 0
@@ -47,7 +48,7 @@ meas ac g2f0_ll find mag_ll at=320k > /dev/null
 alter vinj_ll acmag = 0
 alter vinj_ly acmag = 1
 ac dec 40 1k 200meg
-let t_ly = -(v(out0) + v(out180)) / 2
+let t_ly = -v(vcm)
 let mag_ly = mag(t_ly)
 let ph_ly = cph(t_ly) * 180 / pi
 meas ac fu_ly when mag_ly=1 fall=1 > /dev/null

@@ -33,7 +33,7 @@ xdut vdd 0 vdd ib_ll in_a in_b out90 out270 out90 out270 integ_lossless
 
 * Next stage as in the macro: the lossy integrator and the detector on V2, with the steering at the
 * end that gives M13, M14 no current so that the copy has a stable operating point of its own.
-xlossy vdd 0 vdd ib_ly out0 out180 out90 out270 vdd vstr vcm out0 out180 integ_lossy
+xlossy vdd 0 vdd ib_ly out0 out180 out90 out270 vdd vstr vcm vcm vcm integ_lossy
 xdetector vdd 0 vdd ib_pk out0 out90 out180 out270 vcm vdet peak_det
 cdet vdet 0 100f
 cl0 out0 0 1p

@@ -32,7 +32,7 @@ cok bias_ok 0 20f
 
 * Block under test, with the steering at the end that gives M13, M14 no current. The dummy pair
 * then takes the whole steered tail, and the block has no negative conductance.
-xdut vdd 0 vdd ib_ly out0 out180 in_a in_b vdd vstr vcm out0 out180 integ_lossy
+xdut vdd 0 vdd ib_ly out0 out180 in_a in_b vdd vstr vcm vcm vcm integ_lossy
 xw4 vcm 0 cparasitic c=15f
 xw5 vstr 0 cparasitic c=15f
 

@@ -13,7 +13,7 @@ xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
 * The lossy integrator gives VSTR and takes VCTL at its steering pair; its inputs sit at its own
 * common mode, and the steering end that gives M13, M14 no current keeps its operating point stable.
-xlossy vdd 0 vdd ib_ly out0 out180 vcm vcm vctl_ly vstr vcm out0 out180 integ_lossy
+xlossy vdd 0 vdd ib_ly out0 out180 vcm vcm vctl_ly vstr vcm vcm vcm integ_lossy
 vctl_ly vctl_ly 0 {vdd}
 cl0 out0 0 1p
 cl1 out180 0 1p

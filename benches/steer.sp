@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 xbias vdd 0 vdd bias_ok ib_ll ib_ly ib_pk ib_ota ib_cmp bias_cgm
 cok bias_ok 0 20f
 xlossless vdd 0 vdd ib_ll out0 out180 out90 out270 out90 out270 integ_lossless
-xlossy vdd 0 vdd ib_ly out0 out180 out90 out270 vctl vstr vcm out0 out180 integ_lossy
+xlossy vdd 0 vdd ib_ly out0 out180 out90 out270 vctl vstr vcm vcm vcm integ_lossy
 xdetector vdd 0 vdd ib_pk out0 out90 out180 out270 vcm vdet peak_det
 xsquarer vdd 0 vdd ib_cmp out0 out180 sq comp_sq
 cdet vdet 0 100f

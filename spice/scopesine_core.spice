@@ -4,7 +4,7 @@
 
 * loop
 xlossless VDD VSS EN IB_LL OUT0 OUT180 OUT90 OUT270 OUT90 OUT270 integ_lossless
-xlossy VDD VSS EN IB_LY OUT0 OUT180 OUT90 OUT270 VCTL VSTR VCM OUT0 OUT180 integ_lossy
+xlossy VDD VSS EN IB_LY OUT0 OUT180 OUT90 OUT270 VCTL VSTR VCM VCM VCM integ_lossy
 
 * amplitude loop
 xdetector VDD VSS EN IB_PK OUT0 OUT90 OUT180 OUT270 VCM VDET peak_det

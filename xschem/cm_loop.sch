@@ -6,8 +6,8 @@ S {}
 E {}
 T {Common-mode loop: a differential-difference pair senses (INA + INB)/2 against the replica level VCMR} -240 -520 0 0 0.25 0.25 {}
 T {and drives the bleeders' gate VBL, so the load current is a fixed share of the node current} -240 -490 0 0 0.25 0.25 {}
-T {strong inversion, wide linear} -200 30 0 0 0.2 0.2 {}
-T {range for 75 mV swings} -200 48 0 0 0.2 0.2 {}
+T {W/L 1/2 keeps the tail in saturation} -200 30 0 0 0.2 0.2 {}
+T {at 1.08 V, 85 C, linear for 75 mV} -200 48 0 0 0.2 0.2 {}
 T {reference side} 350 25 0 0 0.2 0.2 {}
 T {drives VBL} 350 43 0 0 0.2 0.2 {}
 T {series switch} 170 225 0 0 0.2 0.2 {}
@@ -111,12 +111,12 @@ C {ipin.sym} -240 300 0 0 {name=p4 lab=NB}
 C {ipin.sym} -240 0 0 0 {name=p5 lab=INA}
 C {ipin.sym} 1240 0 0 1 {name=p6 lab=INB}
 C {opin.sym} 1240 -240 0 0 {name=p7 lab=VBL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 1 {name=MA2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 1 {name=MA2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 180 0 0 {name=MTA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 300 0 0 {name=MTAT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MB2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 1 {name=MB1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MB2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 1 {name=MB1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 180 0 0 {name=MTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 300 0 0 {name=MTBT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 470 -120 0 0 {name=MR l=20u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}

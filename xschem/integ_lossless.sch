@@ -25,8 +25,8 @@ T {6 units} 330 475 0 0 0.2 0.2 {}
 T {6 units} 730 475 0 0 0.2 0.2 {}
 T {bleeder, carries the} 760 -420 0 0 0.2 0.2 {}
 T {tail less the load} 760 -402 0 0 0.2 0.2 {}
-T {7/2 of MPD: the tails run about} 1360 -420 0 0 0.2 0.2 {}
-T {20% above 6 units at their Vds} 1360 -402 0 0 0.2 0.2 {}
+T {6.5/2 of MPD: the sense pairs sit} 1360 -420 0 0 0.2 0.2 {}
+T {at balance with the tails at their Vds} 1360 -402 0 0 0.2 0.2 {}
 T {C1 in two antiparallel} 1440 -90 0 0 0.2 0.2 {}
 T {halves, 7.0 pF each} 1440 -72 0 0 0.2 0.2 {}
 T {halves balance the} 1600 -90 0 0 0.2 0.2 {}
@@ -167,9 +167,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 310 0 0 {name=SW3 l=0.13u w=4u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 310 0 0 {name=SW4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 430 0 0 {name=M3 l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 430 0 0 {name=M4 l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -330 0 0 {name=MX1 l=2u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -330 0 0 {name=MX1 l=2u w=6.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {load_xc.sym} 1100 -330 0 0 {name=XL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -330 0 1 {name=MX2 l=2u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -330 0 1 {name=MX2 l=2u w=6.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1460 -180 0 0 {name=C1A model=cap_cmim w=68.1e-6 l=68.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1640 -180 2 1 {name=C1B model=cap_cmim w=68.1e-6 l=68.1e-6 m=1 spiceprefix=X}
 C {cm_loop.sym} 1500 300 0 0 {name=XCM}

@@ -7,7 +7,7 @@ E {}
 T {Lossy integrator: M9, M10 integrate V2 onto C2 across V1, R4 is the loss} -1960 -760 0 0 0.25 0.25 {}
 T {M13, M14 cross-coupled over R3 cancel it; the amplitude loop steers their tail against a dummy pair} -1960 -730 0 0 0.25 0.25 {}
 T {whose drains also land on V1, so the DC current into V1 never moves} -1960 -700 0 0 0.25 0.25 {}
-T {Common-mode sense inputs CMA, CMB are tied to the outputs one level up, so a bench can break the loop there} -1960 -670 0 0 0.25 0.25 {}
+T {Common-mode sense inputs CMA, CMB are tied to VCM one level up, so a bench can break the loop there} -1960 -670 0 0 0.25 0.25 {}
 T {enable inverter} -250 272 0 0 0.2 0.2 {}
 T {1 uA unit diode} -130 490 0 0 0.2 0.2 {}
 T {pulls the bias off} 90 490 0 0 0.2 0.2 {}
@@ -34,7 +34,8 @@ T {R4 halves, 37.5 k each: a loss near the integrator gm,} 2100 -360 0 1 0.2 0.2
 T {so the start-up tail gives 0.5 e-folds a cycle} 2100 -342 0 1 0.2 0.2 {}
 T {midpoint gives the common mode} 2290 -200 0 0 0.2 0.2 {}
 T {bleeder: the pair tail and the steered tail} 2380 -530 0 0 0.2 0.2 {}
-T {L 2 um keeps the gate small for the common-mode loop} 2380 -512 0 0 0.2 0.2 {}
+T {L 1.2 um keeps the VBL pole above the loop's crossover,} 2380 -512 0 0 0.2 0.2 {}
+T {W sets the sense pairs near balance in regulation} 2380 -494 0 0 0.2 0.2 {}
 T {C2 in two antiparallel} 3060 -90 0 0 0.2 0.2 {}
 T {halves, 6.4 pF each} 3060 -72 0 0 0.2 0.2 {}
 T {2.5 uA steered tail, W/L 4} -1700 -470 0 1 0.2 0.2 {}
@@ -349,9 +350,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1940 430 0 1 {name=MDTA l=4u w=16u ng=4 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 430 0 0 {name=MDTB l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2120 -250 0 1 {name=R4A w=1e-6 l=144e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2120 -190 0 1 {name=R4B w=1e-6 l=144e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -430 0 0 {name=MX3 l=2u w=20.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -430 0 0 {name=MX3 l=1.2u w=11.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {load_xc.sym} 2700 -430 0 0 {name=XL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -430 0 1 {name=MX4 l=2u w=20.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -430 0 1 {name=MX4 l=1.2u w=11.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3080 -210 0 0 {name=C2A model=cap_cmim w=65.5e-6 l=65.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3260 -210 2 1 {name=C2B model=cap_cmim w=65.5e-6 l=65.5e-6 m=1 spiceprefix=X}
 C {cm_loop.sym} 3140 300 0 0 {name=XCM}

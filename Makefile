@@ -75,10 +75,10 @@ plot: all layout
 check: test
 	bash .ci/run
 
-# Outside CI: each block's shortest bench at the crossings of the specification's ranges
-CROSSING_BENCHES := bias load cm integ_lossless integ_lossy detector ota comp pd
+# Outside CI: the macro and each block's shortest bench at the crossings of the specification's ranges
+CROSSING_BENCHES := macro bias load cm integ_lossless integ_lossy detector ota comp pd
 CROSSING_CORNERS := ff_low_hot,ss_cold_passives_bcs,ff_hot_passives_wcs,ss_low_hot
-crossings: all
+crossings: all layout
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
@@ -86,8 +86,8 @@ crossings: all
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-# Outside CI: the macro's fixed-seed mismatch run, 10 samples at tt, slow and fast
+# Outside CI: the macro's fixed-seed mismatch run, 10 samples at tt, slow, fast and slow_hot
 # (the sample count of the mismatch rows)
 mismatch: all layout
 	@mkdir -p build
-	set -o pipefail; signoff sim signoff/scopesine.toml macro --corner tt,slow,fast | tee build/mismatch.log
+	set -o pipefail; signoff sim signoff/scopesine.toml macro --corner tt,slow,fast,slow_hot | tee build/mismatch.log

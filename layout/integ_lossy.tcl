@@ -51,6 +51,7 @@ lay::chain {MI1 CM.MPD CM.MPU}
 lay::row_end
 
 lay::row_begin bleeders -center MX3_MX4
+lay::interdigit MXF3 MXF4
 lay::interdigit MX3 MX4
 lay::row_end
 

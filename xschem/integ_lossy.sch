@@ -33,9 +33,10 @@ T {4 x MND, as M15} 1890 475 0 1 0.2 0.2 {}
 T {R4 halves, 37.5 k each: a loss near the integrator gm,} 2100 -360 0 1 0.2 0.2 {}
 T {so the start-up tail gives 0.5 e-folds a cycle} 2100 -342 0 1 0.2 0.2 {}
 T {midpoint gives the common mode} 2290 -200 0 0 0.2 0.2 {}
-T {bleeder: the pair tail and the steered tail} 2380 -530 0 0 0.2 0.2 {}
-T {L 1.2 um keeps the VBL pole above the loop's crossover,} 2380 -512 0 0 0.2 0.2 {}
-T {W sets the sense pairs near balance in regulation} 2380 -494 0 0 0.2 0.2 {}
+T {bleeder under VBL: half of the pair tail and the steered tail,} 2380 -530 0 0 0.2 0.2 {}
+T {so the gates on VBL stay small against the loop's crossover} 2380 -512 0 0 0.2 0.2 {}
+T {fixed half from PB,} 2200 -620 0 0 0.2 0.2 {}
+T {L 4 um for low gds} 2200 -602 0 0 0.2 0.2 {}
 T {C2 in two antiparallel} 3060 -90 0 0 0.2 0.2 {}
 T {halves, 6.4 pF each} 3060 -72 0 0 0.2 0.2 {}
 T {2.5 uA steered tail, W/L 4} -1700 -470 0 1 0.2 0.2 {}
@@ -350,9 +351,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1940 430 0 1 {name=MDTA l=4u w=16u ng=4 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 430 0 0 {name=MDTB l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2120 -250 0 1 {name=R4A w=1e-6 l=144e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2120 -190 0 1 {name=R4B w=1e-6 l=144e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -430 0 0 {name=MX3 l=1.2u w=11.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -430 0 0 {name=MX3 l=2u w=10.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {load_xc.sym} 2700 -430 0 0 {name=XL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -430 0 1 {name=MX4 l=1.2u w=11.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -430 0 1 {name=MX4 l=2u w=10.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3080 -210 0 0 {name=C2A model=cap_cmim w=65.5e-6 l=65.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3260 -210 2 1 {name=C2B model=cap_cmim w=65.5e-6 l=65.5e-6 m=1 spiceprefix=X}
 C {cm_loop.sym} 3140 300 0 0 {name=XCM}
@@ -422,3 +423,13 @@ C {lab_pin.sym} 3060 260 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 3060 280 0 0 {name=l53 lab=EN}
 C {lab_pin.sym} 3060 300 0 0 {name=l54 lab=IB}
 C {lab_pin.sym} 3060 360 0 0 {name=l55 lab=VBL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -430 0 0 {name=MXF3 l=4u w=50u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2240 -430 0 0 {name=l56 lab=PB}
+C {lab_pin.sym} 2280 -460 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 2280 -430 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 2280 -400 0 1 {name=l59 lab=V1A}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -430 0 1 {name=MXF4 l=4u w=50u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3160 -430 0 1 {name=l60 lab=PB}
+C {lab_pin.sym} 3120 -460 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 3120 -430 0 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 3120 -400 0 0 {name=l63 lab=V1B}

@@ -80,11 +80,11 @@ CROSSING_BENCHES := macro bias load cm integ_lossless integ_lossy detector ota c
 CROSSING_CORNERS := ff_low_hot,ss_cold_passives_bcs,ff_hot_passives_wcs,ss_low_hot
 crossings: all layout
 	@mkdir -p build/crossings
-	for bench in $(CROSSING_BENCHES); do \
+	@failed=""; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
-	    > build/crossings/$$bench.log 2>&1; status=$$?; cat build/crossings/$$bench.log; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	    > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; cat build/crossings/$$bench.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: a row missed or a run failed in:$$failed (build/crossings/)"; exit 1; fi
 
 # Outside CI: the macro's fixed-seed mismatch run, 10 samples at tt, slow, fast and slow_hot
 # (the sample count of the mismatch rows)

@@ -53,7 +53,7 @@ The lossless integrator (integ_lossless) turns the lossy integrator's output V1 
 
 where C1' and C2' are the whole node capacitances: two antiparallel halves of cap_cmim, the gates of the next stage, the detector and comparator inputs, the wiring of the layout and the 1 pF output loads, 13.7 to 16.5 pF over the corners. The constant-gm bias (bias_cgm) runs its core in weak inversion, so 2/gm follows R over the corners. C1 is a little larger than C2 because V1 carries more of the fixed loads, which keeps the two amplitudes within 1% of each other.
 
-Each integrator's load (load_xc) is a pair of diode-connected PMOS, W 1 um, L 30 um, cancelled by a cross-coupled pair of 0.8 of their width. PMOS bleeders carry nearly all of the tail current, and the load runs at about 12 nA per side. In weak inversion each side draws a 2 f0 current about as large as its DC current, so the small share keeps the second harmonic down. The common-mode loop (cm_loop) compares the outputs' common mode with a replica of the load diode and drives the bleeders' gate, so the load current stays a fixed share of the node current.
+Each integrator's load (load_xc) is a pair of diode-connected PMOS, W 1 um, L 30 um, cancelled by a cross-coupled pair of 0.8 of their width. PMOS bleeders carry nearly all of the tail current, and the load runs at about 12 nA per side. In weak inversion each side draws a 2 f0 current about as large as its DC current, so the small share keeps the second harmonic down. The common-mode loop (cm_loop) compares the common mode with a replica of the load diode and drives the bleeders' gate VBL, so the load current stays a fixed share of the node current. Its sense is a differential-difference pair of two NMOS pairs, W 2 um, L 4 um, each on a 2 unit tail. That size keeps the tails in saturation with at least 60 mV to spare at ss, 1.08 V, 85 C, where the outputs sit near 0.64 V. The lossless loop senses OUT90 and OUT270 directly, and its bleeders are 6.5/2 of the loop's output diode, which puts each sense pair within 1% of balance at every corner. That balance matters because the pairs' gain falls over the 75 mV swing, and a pair off balance turns the swing into 2 f0 current. The lossy loop senses VCM, the midpoint of R4, so its pairs see no swing. Half of its bleeder current comes from fixed sources on PB (MXF3, MXF4) and half from MX3, MX4 under VBL, which keeps the gates on VBL small enough for 62 degrees of phase margin (failure note on the sense tails in triode).
 
 The pairs M1, M2 and M9, M10 are L 4 um, which lowers the drain conductance at V1 and V2. The conductance left at V2 would make V2 lag V1 by less than 90 degrees. A lag in front of M1, M2 cancels most of it: 27 kOhm in series with each gate and a capacitor between the gates. The lag follows R times C, while the error grows with temperature, so the lag is set to centre the error between slow and fast.
 

@@ -22,9 +22,9 @@ VREF = 0.251
 # the steering sweeps hold V1 10 mV either way
 STEER_STEP = 0.01
 
-# window of the transistor loop, after its wake-up and amplitude settling
-LOOP_START = 290e-6
-LOOP_STOP = 420e-6
+# transistor loop: settling from its start at the model's amplitude, then the cycles for its frequency
+LOOP_SETTLE = 60e-6
+LOOP_CYCLES = 12
 
 # model record: settling, then the long record for the spectrum
 MODEL_SETTLE = 400e-6
@@ -55,12 +55,11 @@ def prepare(work):
     copies = [
         (pdk / "libs.tech/ngspice/.spiceinit", ".spiceinit"),
         (ROOT / "spice/scopesine_core.spice", "scopesine_core.spice"),
-        (ROOT / "build/noise/macro_noise.spice", "macro_noise.spice"),
         (ROOT / "build/model/scopesine.osdi", "scopesine.osdi"),
     ] + [(ROOT / "model" / deck, deck) for deck in DECKS]
     for source, name in copies:
         if not source.is_file():
-            raise BenchError(f"{source} is missing (make all builds the noise source and the model)")
+            raise BenchError(f"{source} is missing (make all builds the model)")
         shutil.copyfile(source, work / name)
 
 
@@ -89,6 +88,46 @@ def finish(work, deck, process, log, outputs):
 def run(work, deck, outputs):
     process, log = start(work, deck)
     finish(work, deck, process, log, outputs)
+
+
+def read_operating_point(path):
+    """Node voltages of an ngspice ASCII raw file of one operating point."""
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        variables = [lines[first + k].split() for k in range(count)]
+        fields = " ".join(lines[lines.index("Values:") + 1:]).split()
+        values = [float(field) for field in fields[1:count + 1]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path.name}: not an operating point ({error})") from None
+    if len(values) != count:
+        raise BenchError(f"{path.name}: {len(values)} values for {count} variables")
+    return {name[2:-1]: value for (_, name, kind), value in zip(variables, values)
+            if kind == "voltage" and name.startswith("v(")}
+
+
+def operating_point(work, deck):
+    """Solves the deck's circuit at DC alone and hands every node to the deck as a nodeset.
+
+    Each analysis of a deck solves its operating point afresh, which from a cold start takes
+    the extracted integrators some 600 Newton iterations and from these nodesets a handful.
+    The cold solution skips the first plain Newton try, which fails on these circuits anyway.
+    """
+    stem = Path(deck).stem
+    nodesets = work / f"{stem}_nodesets.spice"
+    nodesets.write_text("* filled in from the operating point\n")
+    circuit = (work / deck).read_text().split("\n.control", 1)[0]
+    control = (f"\n.option noopiter\n.control\nset num_threads=1\nset filetype=ascii\nop\n"
+               f"write {stem}_op.raw\n.endc\n\n.end\n")
+    (work / f"{stem}_op.sp").write_text(circuit + control)
+    run(work, f"{stem}_op.sp", [f"{stem}_op.raw"])
+    voltages = read_operating_point(work / f"{stem}_op.raw")
+
+    # device-internal nodes of the compact models carry a '#' and take no nodeset
+    lines = [f".nodeset v({node})={value:.9g}" for node, value in voltages.items() if "#" not in node]
+    nodesets.write_text("* written by analysis/model_bench.py\n" + "\n".join(lines) + "\n")
+    return voltages
 
 
 def write_params(path, values):
@@ -165,7 +204,8 @@ def small_signal_steering(work):
     if not np.allclose(up["vc"], down["vc"]):
         raise MeasurementError("the two steering sweeps have different VCTL points")
     conductance = (up["i_up"] - down["i_down"]) / (2 * STEER_STEP)
-    return up["vc"], conductance
+    order = np.argsort(up["vc"])
+    return up["vc"][order], conductance[order]
 
 
 def vctl_at(vctl, conductance, target, what):
@@ -234,11 +274,9 @@ def fit_ota(work):
 
 def loop_figures(t, v1, v2, start, stop):
     zero = np.zeros_like(v1)
-    f0 = measure.frequency(t, v1, start, stop)
-    return {"freq_hz": f0,
+    return {"freq_hz": measure.frequency(t, v1, start, stop),
             "amp_v": measure.amplitude(t, v1, zero, start, stop),
-            "amp_q_v": measure.amplitude(t, v2, zero, start, stop),
-            "thd_pct": measure.thd(t, v1, f0, start, stop)}
+            "amp_q_v": measure.amplitude(t, v2, zero, start, stop)}
 
 
 def run_model(work, params, vctl_reg, stop, period):
@@ -250,17 +288,27 @@ def run_model(work, params, vctl_reg, stop, period):
     deck = deck.replace("$&tstop_value", f"{stop:.9g}")
     (work / "loop_model.sp").write_text(deck)
     run(work, "loop_model.sp", ["loop_model.dat"])
-    model = measure.read_wrdata(work / "loop_model.dat", ["time", "v1", "v2", "vctl"])
+    model = measure.read_wrdata(work / "loop_model.dat", ["time", "v1", "v2", "vdet", "vctl"])
     if model["time"][-1] < stop * (1 - 1e-6):
         raise MeasurementError("the model loop ended before its stop time")
     return model
 
 
-def fits_and_loops(work, loop):
-    """Block fits, the model loop, and the figures of both loops once the transistor loop ends."""
-    run(work, "fit_integrators.sp", ["op.cfg", "ac_gm.dat", "ac_y.dat", "dc_pair.dat", "dc_steer_up.dat",
-                                     "dc_steer_down.dat"])
-    operating = measure.read_settings(work / "op.cfg", ["cm_v1", "cm_v2", "vstr", "vcm"])
+def start_vctl(params, vctl_model, vctl, conductance):
+    """VCTL at which the measured steering gives the M13, M14 conductance of the model at vctl_model.
+
+    The fitted steering misses the measured one by a few percent of its conductance, which
+    is up to 60 mV of VCTL at fast, and the transistor loop's amplitude follows VCTL closely.
+    """
+    gneg = float(model_fit.steered_conductance(vctl_model, params["neg_itail"], params["neg_vs"],
+                                               params["neg_vk"], params["neg_r3"], params["neg_vt2"]))
+    return vctl_at(vctl, conductance, conductance[-1] - gneg, "the model's M13, M14 conductance")
+
+
+def fits_and_loops(work, running):
+    """Block fits, both loops, and the figures of both."""
+    operating = operating_point(work, "fit_integrators.sp")
+    run(work, "fit_integrators.sp", ["ac_gm.dat", "ac_y.dat", "dc_pair.dat", "dc_steer_up.dat", "dc_steer_down.dat"])
     params = fit_integrators(work)
     vctl, conductance = small_signal_steering(work)
     write_params(work / "fit_values.spice", slice_settings(vctl, conductance))
@@ -269,8 +317,9 @@ def fits_and_loops(work, loop):
     params.update(steer)
     f_est = math.sqrt(params["gm1"] * params["gm2"] / (params["c1"] * params["c2"])) / (2 * math.pi)
 
-    values = {"vref": VREF, "cm_v1": operating["cm_v1"], "cm_v2": operating["cm_v2"],
-              "vcm": operating["vcm"], "vstr": operating["vstr"], "f_est": f_est, "vctl_reg": vctl_reg}
+    values = {"vref": VREF, "cm_v1": (operating["y0"] + operating["y180"]) / 2,
+              "cm_v2": (operating["l90"] + operating["l270"]) / 2, "vcm": operating["ycm"],
+              "vstr": operating["ystr"], "f_est": f_est, "vctl_reg": vctl_reg}
     write_params(work / "fit_values.spice", values)
     run(work, "fit_detector.sp", ["detector.dat"])
     params.update(fit_detector(work))
@@ -282,10 +331,11 @@ def fits_and_loops(work, loop):
     run(work, "fit_ota.sp", ["ota_gm.dat", "ota_y.dat", "ota_dc.dat"])
     params.update(fit_ota(work))
     short = run_model(work, params, vctl_reg, MODEL_SETTLE + MODEL_SHORT_CYCLES * period, period)
-    settled = short["time"] >= short["time"][-1] - 20 * period
-    model_period = 1 / measure.frequency(short["time"], short["v1"], short["time"][-1] - 20 * period,
-                                         short["time"][-1])
+    settled_from = short["time"][-1] - 20 * period
+    settled = short["time"] >= settled_from
+    model_period = 1 / measure.frequency(short["time"], short["v1"], settled_from, short["time"][-1])
     vctl_reg = float(np.mean(short["vctl"][settled]))
+
     values["vctl_reg"] = vctl_reg
     write_params(work / "fit_values.spice", values)
     run(work, "fit_ota.sp", ["ota_gm.dat", "ota_y.dat", "ota_dc.dat"])
@@ -295,18 +345,35 @@ def fits_and_loops(work, loop):
     # frequency, which may lie well away from the estimate
     stop = MODEL_SETTLE + 1.02 * MODEL_CYCLES * model_period
     model = run_model(work, params, vctl_reg, stop, model_period)
-
-    finish(work, "loop_transistor.sp", *loop, ["loop_transistor.dat"])
-
     stop = model["time"][-1]
-    model_loop = loop_figures(model["time"], model["v1"], model["v2"], stop - 40 * model_period, stop)
+    window = stop - 40 * model_period
+
+    # The transistor loop starts where the model loop settles, so that it needs only a short
+    # settling before the cycles that its frequency is measured on.
+    settled = model["time"] >= window
+    model_loop = loop_figures(model["time"], model["v1"], model["v2"], window, stop)
+
+    # whole 0.1 us, because ngspice passes the stop time on with six digits
+    loop_stop = math.ceil((LOOP_SETTLE + LOOP_CYCLES * model_period) * 1e7) / 1e7
+    write_params(work / "loop_values.spice",
+                 {"vref": VREF, "cm_v1": values["cm_v1"], "cm_v2": values["cm_v2"], "amp": model_loop["amp_v"],
+                  "vdet0": float(np.mean(model["vdet"][settled])),
+                  "vctl0": start_vctl(params, float(np.mean(model["vctl"][settled])), vctl, conductance),
+                  "loop_stop": loop_stop})
+    running.append(start(work, "loop_transistor.sp"))
+
+    model_loop["thd_pct"] = measure.thd(model["time"], model["v1"], model_loop["freq_hz"], window, stop)
     sfdr = measure.sfdr(model["time"], model["v1"], model_loop["freq_hz"], MODEL_SETTLE, stop, MODEL_CYCLES)
 
+    finish(work, "loop_transistor.sp", *running.pop(), ["loop_transistor.dat"])
     transistor = measure.read_wrdata(work / "loop_transistor.dat",
                                      ["time", "out0", "out90", "out180", "out270"])
+    stop = transistor["time"][-1]
+    if stop < loop_stop * (1 - 1e-6):
+        raise MeasurementError("the transistor loop ended before its stop time")
     v1 = transistor["out0"] - transistor["out180"]
     v2 = transistor["out90"] - transistor["out270"]
-    transistor_loop = loop_figures(transistor["time"], v1, v2, LOOP_START, LOOP_STOP)
+    transistor_loop = loop_figures(transistor["time"], v1, v2, LOOP_SETTLE, stop)
     return params, vctl_reg, f_est, model_loop, transistor_loop, sfdr
 
 
@@ -316,21 +383,19 @@ def main():
         print("model_bench: $SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     work = Path(folder)
-    loop = None
+    running = []
     try:
         prepare(work)
-        write_params(work / "loop_values.spice", {"vref": VREF})
-
-        # The transistor loop is the long run, so it goes alongside the fits.
-        loop = start(work, "loop_transistor.sp")
-        params, vctl_reg, f_est, model_loop, transistor_loop, sfdr = fits_and_loops(work, loop)
+        params, vctl_reg, f_est, model_loop, transistor_loop, sfdr = fits_and_loops(work, running)
     except (BenchError, MeasurementError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     finally:
-        if loop is not None and loop[0].poll() is None:
-            loop[0].kill()
-            loop[0].wait()
+        for process, log in running:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
 
     freq_err = 100 * abs(model_loop["freq_hz"] - transistor_loop["freq_hz"]) / transistor_loop["freq_hz"]
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "params": params, "vctl_reg": vctl_reg,
@@ -342,9 +407,7 @@ def main():
                ("model_freq_khz", model_loop["freq_hz"] / 1e3),
                ("transistor_freq_khz", transistor_loop["freq_hz"] / 1e3),
                ("model_amp_mv", model_loop["amp_v"] * 1e3),
-               ("transistor_amp_mv", transistor_loop["amp_v"] * 1e3),
-               ("model_thd_pct", model_loop["thd_pct"]),
-               ("transistor_thd_pct", transistor_loop["thd_pct"])]
+               ("model_thd_pct", model_loop["thd_pct"])]
     if not all(math.isfinite(value) for _, value in figures):
         print("model_bench: a figure is not finite", file=sys.stderr)
         return 1

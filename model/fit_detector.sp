@@ -39,14 +39,14 @@ rref sref vref 10k
 vstr_drive vstr 0 {vstr}
 
 .nodeset v(xbias.gate_n)=0.2 v(xbias.gate_p)={vdd-0.45}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 noopiter
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out0) v(out90) v(out180) v(out270) v(vdet)
-tran 10n 40u 0 20n
+tran 10n 40u 0 50n
 let v1 = v(out0) - v(out180)
 let v2 = v(out90) - v(out270)
 let vdet = v(vdet)

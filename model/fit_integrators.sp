@@ -58,31 +58,27 @@ bcm_y cm_y 0 v=(v(y90)+v(y270))/2
 bin_ya in_ya 0 v=v(cm_y)+0.5*v(vd)
 bin_yb in_yb 0 v=v(cm_y)-0.5*v(vd)
 vshort_y y0 y180 dc 0 ac 0
-vctl_y vctl 0 {vdd}
+
+* VCTL is swept down from the supply, where the nodesets were solved
+vdown down 0 0
+bctl vctl 0 v={vdd} - v(down)
 
 * differential drive shared by both groups
 vdrive vd 0 dc 0 ac 1
 
 .nodeset v(xbias_l.gate_n)=0.2 v(xbias_l.gate_p)={vdd-0.45}
 .nodeset v(xbias_y.gate_n)=0.2 v(xbias_y.gate_p)={vdd-0.45}
+.include fit_integrators_nodesets.spice
 .csparam vmax={vdd}
-.option method=gear reltol=1e-4
+
+* From the nodesets the first point of each steering sweep takes more than the default 100
+* Newton iterations at tt, and gmin stepping after a failed first try costs ten times that.
+.option method=gear reltol=1e-4 itl1=300 itl2=200
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* operating point: common modes and the steering reference for the later benches
-op
-let cm_v1 = (v(y0) + v(y180)) / 2
-let cm_v2 = (v(l90) + v(l270)) / 2
-let vstr = v(ystr)
-let vcm = v(ycm)
-echo "cm_v1 = $&cm_v1" > op.cfg
-echo "cm_v2 = $&cm_v2" >> op.cfg
-echo "vstr = $&vstr" >> op.cfg
-echo "vcm = $&vcm" >> op.cfg
 
 * transconductance: 1 V across the inputs, current through each output short
 ac dec 10 1k 3meg
@@ -104,7 +100,7 @@ let y_y_im = -imag(i(vshort_y))
 wrdata ac_y.dat y_l_re y_l_im y_y_re y_y_im
 
 * pair linearity: the differential input swept, outputs shorted
-dc vdrive -0.6 0.6 0.01
+dc vdrive -0.4 0.4 0.01
 let vin = v(vd)
 let i_l = i(vshort_l)
 let i_y = i(vshort_y)
@@ -112,12 +108,12 @@ wrdata dc_pair.dat vin i_l i_y
 
 * steering: differential conductance at V1 against VCTL, from 10 mV either way
 alter vshort_y dc = 0.01
-dc vctl_y 0 $&vmax 0.005
+dc vdown 0 $&vmax 0.005
 let vc = v(vctl)
 let i_up = -i(vshort_y)
 wrdata dc_steer_up.dat vc i_up
 alter vshort_y dc = -0.01
-dc vctl_y 0 $&vmax 0.005
+dc vdown 0 $&vmax 0.005
 let vc = v(vctl)
 let i_down = -i(vshort_y)
 wrdata dc_steer_down.dat vc i_down

@@ -43,14 +43,14 @@ vctl_drive vctl 0 pwl(0 {vdd} 1m {vdd} 1.04m {neg_vctl1} 2m {neg_vctl1} 2.04m {n
 + 3.04m {neg_vctl3} 4m {neg_vctl3})
 
 .nodeset v(xbias.gate_n)=0.2 v(xbias.gate_p)={vdd-0.45}
-.option method=gear reltol=5e-4
+.option method=gear reltol=5e-4 noopiter
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(y0) v(y180) v(vctl) i(vsense)
-tran 2u 4m 0 2u
+tran 4u 4m 0 4u
 let v1 = v(y0) - v(y180)
 let vctl_held = v(vctl)
 let i_v1 = i(vsense)

@@ -1,4 +1,4 @@
-scopesine model bench: the transistor loop at the same corner, bias cell and core, EN rising at 10 us
+scopesine model bench: the transistor loop at the same corner, bias cell and core, started at the model's amplitude
 
 .include header.spice
 .include cells.spice
@@ -6,8 +6,7 @@ scopesine model bench: the transistor loop at the same corner, bias cell and cor
 .include loop_values.spice
 
 vsupply vdd 0 {vdd}
-ven en_drive 0 pwl(0 0 10u 0 10.02u {vdd})
-ren en_drive en 1k
+ven en 0 {vdd}
 
 xbias vdd 0 en bias_ok ib_ll ib_ly ib_pk ib_ota ib_cmp bias_cgm
 xcore vdd 0 en ib_ll ib_ly ib_pk ib_ota ib_cmp vref out0 out90 out180 out270 sq scopesine_core
@@ -27,7 +26,13 @@ cl2 out180 0 1p
 cl3 out270 0 1p
 csq sq 0 20f
 
-.include macro_noise.spice
+* V1 at its peak and V2 at zero, VDET where the model settles, and VCTL and the loop capacitor
+* where the bench expects the amplitude loop to hold them. The loop capacitor moves by about
+* 0.1 mV/us, so the amplitude loop takes hundreds of microseconds to correct a poor start.
+.nodeset v(xbias.gate_n)=0.2 v(xbias.gate_p)={vdd-0.45}
+.ic v(out0)={cm_v1 + amp / 2} v(out180)={cm_v1 - amp / 2} v(out90)={cm_v2} v(out270)={cm_v2}
++ v(xcore.vdet)={vdet0} v(xcore.vctl)={vctl0} v(xcore.xota.nc)={vctl0}
+.csparam tstop={loop_stop}
 
 .option method=gear reltol=5e-4
 .control
@@ -35,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out0) v(out90) v(out180) v(out270) v(xcore.vdet) v(xcore.vctl)
-tran 100n 420u 0 100n
+tran 100n $&tstop 0 100n
 let out0 = v(out0)
 let out90 = v(out90)
 let out180 = v(out180)

@@ -172,3 +172,42 @@ def test_triangle_that_stops_early_fails():
     v = np.interp(t, [0, 0.25e-3, 0.75e-3], [0, 0.25, -0.25])
     with pytest.raises(MeasurementError, match="covers V1 only"):
         model_bench.ramp_average(t, v, 1e-5 * v)
+
+
+# Operating point handed to the fits as nodesets
+
+RAW = """Title: op
+Date: Thu Dec 24 20:35:23  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\ti(vshort)\tcurrent
+\t2\tv(xdut.out)\tvoltage
+\t3\tv(n.xdut.xm1.nsg13_lv_nmos#gp)\tvoltage
+Values:
+ 0\t1.200000000000000e+00
+\t-2.500000000000000e-06
+\t7.816246440000000e-01
+\t3.000000000000000e-01
+"""
+
+
+def test_operating_point_reads_node_voltages(tmp_path):
+    from analysis import model_bench
+
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    voltages = model_bench.read_operating_point(path)
+    assert voltages == pytest.approx({"vdd": 1.2, "xdut.out": 0.781624644, "n.xdut.xm1.nsg13_lv_nmos#gp": 0.3})
+
+
+def test_operating_point_rejects_a_short_file(tmp_path):
+    from analysis import model_bench
+
+    path = tmp_path / "op.raw"
+    path.write_text(RAW.rsplit("\t", 1)[0] + "\n")
+    with pytest.raises(model_bench.BenchError, match="values"):
+        model_bench.read_operating_point(path)

@@ -243,27 +243,31 @@ L(u, p) = u / (1 + abs(u)^p)^(1/p) is the smooth limit of a degenerated pair: sl
 
 The model bench (`model` in signoff/scopesine.toml, analysis/model_bench.py with the decks in model/) fits every parameter at the corner that signoff gives it, from the blocks that it lists in `cell`. Each block is fed from the bias cell at the common mode that the macro gives it, with its next stage as its load, and the integrators are their extractions:
 
-- fit_integrators.sp: each integrator's transconductance and its pole from an AC run into a short across its output, the node's conductance and capacitance from an AC run of the output admittance, the pairs' limit and shape from a DC sweep of the input over 0.4 V either way, and the small-signal conductance across V1 against VCTL from DC sweeps.
+- fit_integrators.sp: each integrator's transconductance and its pole from an AC run into a short across its output, the node's conductance and capacitance from an AC run of the output admittance, the pairs' limit and shape from a DC sweep of the input over 0.4 V either way, and the small-signal conductance across V1 against VCTL from DC sweeps that run down from the supply in 5 mV steps. The bench first solves the deck's operating point alone and passes every node to it as a nodeset, because each analysis solves its operating point afresh and the extracted integrators need some 600 Newton iterations for it from a cold start.
 - fit_negative.sp: the lossy integrator with a slow triangle of current into V1, with M13, M14 off and at three VCTL steps where the net conductance stays positive. The mean of the rising and falling halves cancels the capacitive current and gives the static current against V1. The steering and M13, M14 parameters are fitted to both records together.
 - fit_detector.sp: VDET against quadrature sines at the estimated frequency whose peak steps from 130 to 170 mV, fitted with the detector equation driven by the same sines.
 - fit_ota.sp: the OTA's transconductance from an AC run, its output network from the output admittance up to 30 kHz (the series resistor is a long poly line with a distributed corner above that), and its limit and offset from a DC sweep of VDET with VCTL held. VCTL is held where a first short run of the model loop settles, because near the start-up clamp the offset and the output conductance change.
 
-The bench first runs the model loop for 200 cycles to find where it settles and at what frequency, then for 1000 cycles and 2% more after 400 us of settling, and a transistor loop of its own (loop_transistor.sp, the bias cell and scopesine_core with the extracted integrators, EN rising at 10 us, 420 us) at the same corner. Both are measured on OUT0 - OUT180: frequency from 290 to 420 us in the transistor loop and the last 40 cycles in the model, SFDR over every whole cycle of the model after the settling, 1000 at least. The figures below are those of the clean-clone CI run (Sign-off); the fitted parameters come from `signoff sim signoff/scopesine.toml model --corner tt,slow,fast --samples 0` (2026-12-24, 6 min 27 s wall, 17.6 min of CPU for the three corners), whose figures differ from CI's by at most 0.1 mV of model amplitude.
+The bench first runs the model loop for 200 cycles to find where it settles and at what frequency, then for 1000 cycles and 2% more after 400 us of settling. The model is measured on OUT0 - OUT180, its frequency, amplitude and THD over the last 40 cycles and its SFDR over every whole cycle after the settling, 1000 at least.
+
+The transistor loop of the bench (loop_transistor.sp, the bias cell and scopesine_core with the extracted integrators, EN high throughout) is there for the frequency that the model is held to. It starts where the long model run settles, with V1 at the model's amplitude, V2 at zero and VDET at the model's value. VCTL and the loop capacitor of agc_ota start where the measured small-signal steering of fit_integrators.sp gives the M13, M14 conductance that the fitted steering gives at the model's VCTL. The model's own VCTL is no good start, because at fast the steering is flat and a 4% error of the fitted conductance there is 60 mV of VCTL (failure note on the transistor loop's start). The loop then settles for 60 us and runs 12 cycles of the model's frequency, and its frequency is measured over those cycles on OUT0 - OUT180.
+
+The start is close but not exact, and the amplitude loop's capacitor moves slowly, so the amplitude in the window is 147.5, 147.9 and 135.8 mV at tt, slow and fast against 148.5, 149.4 and 144.1 mV in a run of 420 us from noise. The frequency reads 0.004%, 0.013% and 0.061% above that long run at tt, slow and fast, and 0.001% at slow_hot. The bench takes 59.5 s of one core at fast (`signoff sim signoff/scopesine.toml model --corner fast --samples 0`, user time on the shared machine), of which the transistor loop is about half.
+
+The figures below come from `signoff sim signoff/scopesine.toml model --corner tt,slow --samples 0` and `signoff sim signoff/scopesine.toml model --corner fast --samples 0` (2026-12-24). The specification table above holds the CI run, made with the long transistor loop.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | frequency, model (kHz) | 160.83 | 136.79 | 192.13 | |
-| frequency, transistors (kHz) | 160.00 | 135.63 | 190.57 | |
-| frequency error (%) | 0.52 | 0.86 | 0.82 | 3 |
+| frequency, transistors (kHz) | 160.01 | 135.65 | 190.68 | |
+| frequency error (%) | 0.52 | 0.84 | 0.76 | 3 |
 | SFDR of the model over 1000 cycles (dBc) | 53.9 | 46.5 | 47.9 | 45, stretch |
 | amplitude OUT0 - OUT180, model (mV) | 148.3 | 148.7 | 146.5 | |
-| amplitude OUT0 - OUT180, transistors (mV) | 148.5 | 149.4 | 144.1 | |
 | THD of OUT0 - OUT180, model (%) | 0.20 | 0.48 | 0.41 | |
-| THD of OUT0 - OUT180, transistors (%) | 0.20 | 0.47 | 0.35 | |
 
-The differential THD leaves out the even harmonics of each output's common mode, which the model does not hold, so it is lower than the thd row's worst single output. The transistor loop's frequency differs from the macro bench's by up to 0.1% because it has no sequencer and a window of its own. At fast the model regulates 2.4 mV higher than the transistors, whose start-up clamp still conducts a little at the operating point (VDET - VREF is -9.0 mV in the macro bench); the model leaves the clamp out.
+The differential THD leaves out the even harmonics of each output's common mode, which the model does not hold, so it is lower than the thd row's worst single output. The transistor loop's frequency is within 0.1% of the macro bench's, which has the sequencer and a window of its own. At fast the model regulates 1.9 mV higher than the macro bench, whose start-up clamp still conducts a little at the operating point (VDET - VREF is -9.0 mV there); the model leaves the clamp out.
 
-Fitted parameters of the same run, printed by `build/venv/bin/python analysis/model_table.py build/signoff/scopesine.sim.model/spec/model`:
+Fitted parameters of the same runs, printed by `build/venv/bin/python analysis/model_table.py RUN`, where RUN holds the run folders of the three corners:
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
@@ -279,15 +283,15 @@ Fitted parameters of the same run, printed by `build/venv/bin/python analysis/mo
 | lossy node capacitance (pF) | 15.09 | 16.40 | 13.78 |
 | lossy pair limit (uA) | 11.11 | 5.52 | 11.43 |
 | lossy pair shape | 3.13 | 5.07 | 3.33 |
-| M13, M14 steered tail (uA) | 8.31 | 9.42 | 4.05 |
+| M13, M14 steered tail (uA) | 8.31 | 9.44 | 4.05 |
 | steering midpoint (V) | 0.418 | 0.402 | 0.496 |
 | steering slope (mV) | 53.1 | 42.0 | 61.6 |
-| M13, M14 degeneration (kOhm) | 45.9 | 52.7 | 20.8 |
+| M13, M14 degeneration (kOhm) | 46.0 | 52.7 | 20.8 |
 | M13, M14 2 n Vt / I scale (mV) | 91.5 | 66.1 | 142.3 |
 | M13, M14 shape | 4.12 | 4.28 | 4.51 |
-| detector offset (mV) | 1.19 | -1.35 | 3.88 |
-| detector gain (VDET per V of peak) | 1.674 | 1.699 | 1.650 |
-| detector time constant (us) | 1.17 | 1.27 | 1.11 |
+| detector offset (mV) | 1.05 | -1.19 | 3.61 |
+| detector gain (VDET per V of peak) | 1.675 | 1.697 | 1.653 |
+| detector time constant (us) | 1.18 | 1.28 | 1.12 |
 | OTA gm (nS) | 107.1 | 122.8 | 99.1 |
 | OTA output limit (nA) | 50.5 | 33.7 | 54.7 |
 | OTA input offset (mV) | -2.20 | -0.70 | -6.05 |

@@ -16,7 +16,7 @@ xrx_ota_l ota_l ota_l 0 0 sg13_lv_nmos w=1u l=4u ng=1
 xrx_cmp_l cmp_l cmp_l 0 0 sg13_lv_nmos w=1u l=4u ng=1
 cok_l ok_l 0 20f
 xdut_l vdd 0 vdd ll_l in_la in_lb l90 l270 l90 l270 integ_lossless
-xnext_l vdd 0 vdd ly_l l0 l180 l90 l270 vdd lstr lcm l0 l180 integ_lossy
+xnext_l vdd 0 vdd ly_l l0 l180 l90 l270 vdd lstr lcm lcm lcm integ_lossy
 xdet_l vdd 0 vdd pk_l l0 l90 l180 l270 lcm ldet peak_det
 cdet_l ldet 0 100f
 cl_l0 l0 0 1p
@@ -37,7 +37,7 @@ vshort_l l90 l270 dc 0 ac 0
 xbias_y vdd 0 vdd ok_y ll_y ly_y pk_y ota_y cmp_y bias_cgm
 xrx_ota_y ota_y ota_y 0 0 sg13_lv_nmos w=1u l=4u ng=1
 cok_y ok_y 0 20f
-xdut_y vdd 0 vdd ly_y y0 y180 in_ya in_yb vctl ystr ycm y0 y180 integ_lossy
+xdut_y vdd 0 vdd ly_y y0 y180 in_ya in_yb vctl ystr ycm ycm ycm integ_lossy
 xnext_y vdd 0 vdd ll_y y0 y180 y90 y270 y90 y270 integ_lossless
 xdet_y vdd 0 vdd pk_y y0 y90 y180 y270 ycm ydet peak_det
 xsq_y vdd 0 vdd cmp_y y0 y180 ysq comp_sq

@@ -14,7 +14,7 @@ vsupply vdd 0 {vdd}
 xbias vdd 0 vdd ok ll ly pk ota cmp bias_cgm
 xrx_ota ota ota 0 0 sg13_lv_nmos w=1u l=4u ng=1
 cok ok 0 20f
-xdut vdd 0 vdd ly y0 y180 in_a in_b vctl ystr ycm y0 y180 integ_lossy
+xdut vdd 0 vdd ly y0 y180 in_a in_b vctl ystr ycm ycm ycm integ_lossy
 xnext vdd 0 vdd ll y0 y180 y90 y270 y90 y270 integ_lossless
 xrx_pk pk pk 0 0 sg13_lv_nmos w=1u l=4u ng=1
 xrx_cmp cmp cmp 0 0 sg13_lv_nmos w=1u l=4u ng=1

@@ -45,11 +45,19 @@ build/model/scopesine.osdi: model/scopesine.va
 # Seeded noise into OUT0 over the first 100 us: 19 nA rms at 50 ns steps is a
 # density of 6 pA/rtHz, the current noise referred to OUT0 that .noise gave near
 # f0 for the two integrators at tt (with 1 uA ideal bias and the steering at its start-up end).
-noise: build/noise/macro_noise.spice
+# macro_noise.spice keeps the 50 ns steps for the model bench's transistor loop. The macro
+# bench takes the same density at f0 from samples 500 ns apart (rms raised by 1/sinc^2 of
+# f0 times the step for the interpolation), which leaves it a tenth of the breakpoints.
+noise: build/noise/macro_noise.spice build/noise/macro_noise_500ns.spice
 
 build/noise/macro_noise.spice: analysis/noise_pwl.py build/venv/.done
 	@mkdir -p build/noise
 	$(PYTHON) analysis/noise_pwl.py --seed 1 --rms 19e-9 --step 50e-9 --stop 100e-6 \
+	  --node 0 out0 --name inoise --out $@
+
+build/noise/macro_noise_500ns.spice: analysis/noise_pwl.py build/venv/.done
+	@mkdir -p build/noise
+	$(PYTHON) analysis/noise_pwl.py --seed 1 --density 6.0e-12 --f0 160e3 --step 500e-9 --stop 100e-6 \
 	  --node 0 out0 --name inoise --out $@
 
 test: venv
@@ -61,12 +69,12 @@ signoff: all
 clean:
 	rm -rf build
 
-# The datasheet's plots, from the macro at tt, slow and fast and the model at tt, with
+# The datasheet's plots, from the macro at the four corners and the model at tt, with
 # the extracted integrators
 MACRO_RUN := build/signoff/scopesine.sim.macro/spec/macro
 MODEL_RUN := build/signoff/scopesine.sim.model/spec/model
 plot: all layout
-	signoff sim signoff/scopesine.toml macro --corner tt,slow,fast --samples 0
+	signoff sim signoff/scopesine.toml macro --corner tt,slow,fast,slow_hot --samples 0
 	signoff sim signoff/scopesine.toml model --corner tt --samples 0
 	$(PYTHON) analysis/plot_outputs.py $(MACRO_RUN)/tt \
 	  --out doc/outputs_tt.png --title "scopesine at tt, 1.2 V, 27 C (extracted integrators, signoff sim macro --corner tt)"

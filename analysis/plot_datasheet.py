@@ -16,8 +16,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from analysis import measure  # noqa: E402
 from analysis.model_bench import MODEL_CYCLES, MODEL_SETTLE  # noqa: E402
 
-CORNERS = ["tt", "slow", "fast"]
-LABELS = {"tt": "tt, 1.2 V, 27 C", "slow": "slow, 1.08 V, -40 C", "fast": "fast, 1.32 V, 85 C"}
+CORNERS = ["tt", "slow", "fast", "slow_hot"]
+LABELS = {"tt": "tt, 1.2 V, 27 C", "slow": "slow, 1.08 V, -40 C", "fast": "fast, 1.32 V, 85 C",
+          "slow_hot": "slow_hot, 1.08 V, 85 C"}
 
 
 def envelopes(macro, out):

@@ -30,8 +30,20 @@ def figures(folder):
 
     times, amplitudes = measure.envelope(t, data["out0"], data["out180"])
     keep = times <= t_stop
-    value = measure.overshoot(times[keep], amplitudes[keep], t_step, SETTLE_CYCLES)
-    return [("overshoot_pct", value)]
+    times, amplitudes = times[keep], amplitudes[keep]
+    value = measure.overshoot(times, amplitudes, t_step, SETTLE_CYCLES)
+    results = [("overshoot_pct", value)]
+
+    # How settled the two ends are: the change of the envelope from the SETTLE_CYCLES before the
+    # settled window to the window itself, as a share of the step's change. No row holds them.
+    before = amplitudes[times < t_step]
+    after = amplitudes[times > t_step]
+    if min(before.size, after.size) >= 2 * SETTLE_CYCLES:
+        change = after[-SETTLE_CYCLES:].mean() - before[-SETTLE_CYCLES:].mean()
+        for name, side in (("drift_before_pct", before), ("drift_after_pct", after)):
+            drift = side[-SETTLE_CYCLES:].mean() - side[-2 * SETTLE_CYCLES:-SETTLE_CYCLES].mean()
+            results.append((name, 100.0 * drift / change))
+    return results
 
 
 def main():

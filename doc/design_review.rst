@@ -108,3 +108,21 @@ These are the cases of the review of the revised plan, held against the circuits
      - medium
      - The count keeps overlapping the growth and no flag gates it. The start-up tail gives 0.65, 0.88 and 0.36 e-folds a cycle at tt, slow and fast, and the amplitude loop settles within the count: EN to READY is 216, 255 and 175 us.
      - Row wake_time at every corner; growth_per_cycle of the macro bench; the corner crossings of the block benches (datasheet).
+
+Case 16
+-------
+
+This case came from running the macro bench at more points of the specification's ranges than the three corners, on the extracted integrators. The figures after the fix are from the clean-clone sign-off run named in the datasheet (Sign-off), and from ``make crossings`` for the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 16: The corners do not bracket the common-mode loops. At ss, 1.08 V, 85 C with bcs passives the loops' gain at 2 f0 falls to 3.4, the common mode ripples by 4.06 mV at 2 f0, THD is 5.41% (limit 2) and the amplitude at READY is 10.75% off (limit 10), while every block bench passes there.
+     - high
+     - A fourth corner, slow_hot (ss, 1.08 V, 85 C, res, cap and hbt bcs), is in every limits file. An operating point there showed the cause: the outputs sit near 0.6 V, and the cm_loop sense devices (W 1 um, L 10 um) needed so much Vgs that their tails ran in triode, which cut the loop's gain by more than half and left the lossless common mode 60 mV low. The sense devices are now W 2 um, L 4 um, with at least 60 mV of tail headroom at every corner and crossing. The lossless bleeders centre the sense pairs, the lossy loop senses the midpoint of R4, and half of the lossy bleeder current comes from fixed sources so that the gates on VBL stay small (failure note on the sense tails in triode). THD at slow_hot is now SLOWHOT_THD% and the amplitude at READY SLOWHOT_WAKE% off.
+     - Rows thd, wake_amplitude, cm_lossless_stability and cm_lossy_stability at slow_hot in CI; the macro and the block benches at the four crossings (``make crossings``, outside CI).

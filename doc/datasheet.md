@@ -26,7 +26,7 @@ Both integrators are drawn in Magic (layout/), and every bench that instantiates
 | load on each output | 1 pF |
 | VREF | 0.251 V, for 150 mV differential peak |
 
-The corners of the specification are tt (1.2 V, 27 C, typical devices and passives), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs). Mismatch runs use the kit's statistical models with fixed seeds.
+The corners of the specification are tt (1.2 V, 27 C, typical devices and passives), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, resistors and capacitors bcs) and slow_hot (ss, 1.08 V, 85 C, resistors and capacitors bcs). slow_hot is where the common-mode loops have the least headroom, and the macro also runs at four crossings of the ranges outside CI (Corner crossings). Mismatch runs use the kit's statistical models with fixed seeds.
 
 ## How it works
 

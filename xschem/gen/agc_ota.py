@@ -36,7 +36,8 @@ class Device:
         elif kind == "rppd":
             attrs = f"name={name} w=1e-6 l=5810e-6 model=rppd body=VSS spiceprefix=X b=0 m=1"
         else:
-            attrs = f"name={name} model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X"
+            side = params or 36
+            attrs = f"name={name} model=cap_cmim w={side}e-6 l={side}e-6 m=1 spiceprefix=X"
         rot, mirror = (2, 1) if upside else (0, 1 if flip else 0)
         lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} {rot} {mirror} {{{attrs}}}")
         if why and gate_side:
@@ -96,7 +97,7 @@ def pmos(name, x, y, params, why, **options):
 
 
 lines.append("T {Amplitude OTA: VDET against VREF into VCTL, PI network on the loop capacitor, "
-             "start-up clamp released by the OTA's own current balance} -1000 -800 0 0 0.3 0.3 {}")
+             "start-up clamp and return current switched by the OTA's own current balance} -1000 -800 0 0 0.3 0.3 {}")
 
 # ports, in the order of the subcircuit
 port("iopin", (-1000, VDD_Y), "VDD", 1, flip=True)
@@ -290,8 +291,149 @@ body_label(mpr, 1, "VDD")
 body_to_rail(mm3, 1, VSS_Y)
 body_to_rail(mu2, 1, VSS_Y)
 
+# comparator: VDET well above VREF
+mq5 = pmos("MQ5", 3440, -460, ("1u", "0.13u", 1), "switch")
+myt = pmos("MYT", 3440, -320, ("0.8u", "4u", 1), "half a tail, about 20 nA", width=14)
+my1 = pmos("MY1", 3440, -120, ("8u", "2u", 2),
+           "four times MY2: YA falls once VDET is about n Vt ln 4 (35 to 65 mV) over VREF", width=22)
+my2 = pmos("MY2", 3720, -120, ("2u", "2u", 1), "", flip=True)
+myn1 = nmos("MYN1", 3440, 300, ("1u", "8u", 1), "mirror", width=12)
+myn2 = nmos("MYN2", 3720, 300, ("1u", "8u", 1), "", flip=True)
+cy = Device("CY", "cap", 3580, 60, 8, "")
+note("0.1 pF: the 4 f0 ripple of VDET must not toggle YA", 3600, 110, width=16)
+mu3 = pmos("MU3", 3320, 120, ("0.3u", "0.13u", 1), "YA high in power-down", flip=True, width=12)
+
+wire(mq5.S, (3460, VDD_Y))
+wire(mq5.D, myt.S)
+net_name((3460, -390), "SY")
+wire(myt.D, (3460, -200), my1.S)
+wire((3460, -200), (3700, -200), my2.S)
+net_name((3580, -200), "TY")
+wire(my1.D, (3460, 0), (3460, 90), myn1.D)
+wire((3460, 0), (3580, 0), cy.c0)
+wire(cy.c1, (3580, VSS_Y))
+wire(mu3.D, (3300, 180), (3400, 180), (3400, 90), (3460, 90))
+net_name((3460, 200), "YA")
+wire(my2.D, myn2.D)
+net_name((3700, 100), "YB")
+label(mq5.G, "ENB")
+label(myt.G, "PB")
+label(my1.G, "VDET")
+label(my2.G, "VREF", right=True)
+label(myn1.G, "YB")
+label(myn2.G, "YB", right=True)
+label(mu3.S, "VDD", right=True)
+label(mu3.G, "EN", right=True)
+body_to_rail(mq5, 1, VDD_Y)
+body_label(myt, 1, "VDD")
+body_label(my1, 1, "TY", reach=40)
+body_label(my2, -1, "TY", reach=40)
+body_to_rail(myn1, 1, VSS_Y, reach=40)
+body_to_rail(myn2, -1, VSS_Y, reach=40)
+body_label(mu3, -1, "VDD", reach=40)
+for device in (myn1, myn2):
+    wire(device.S, (device.S[0], VSS_Y))
+
+# current-source inverter
+mip = pmos("MIP", 3960, -320, ("0.3u", "4u", 1), "PB load: YN switches near the NMOS threshold at every supply",
+           width=20)
+mnn = nmos("MIN", 3960, 300, ("1u", "2u", 1), "", width=12)
+wire(mip.S, (3980, VDD_Y))
+wire(mip.D, mnn.D)
+wire(mnn.S, (3980, VSS_Y))
+net_name((3980, 0), "YN")
+label(mip.G, "PB")
+label(mnn.G, "YA")
+body_label(mip, 1, "VDD", reach=40)
+body_to_rail(mnn, 1, VSS_Y, reach=40)
+
+# YP low: VDET well above VREF and the timer still running
+mip2 = pmos("MIP2", 4200, -320, ("0.3u", "2u", 1), "")
+mip3 = pmos("MIP3", 4440, -320, ("0.3u", "2u", 1), "")
+mnn2 = nmos("MIN2", 4200, 200, ("0.3u", "2u", 1), "")
+mnn3 = nmos("MIN3", 4200, 380, ("0.3u", "2u", 1), "")
+wire(mip2.S, (4220, VDD_Y))
+wire(mip3.S, (4460, VDD_Y))
+wire(mip2.D, (4220, 0), mnn2.D)
+wire(mip3.D, (4460, 0), (4220, 0))
+net_name((4340, 0), "YP")
+wire(mnn2.S, mnn3.D)
+net_name((4220, 290), "SN")
+wire(mnn3.S, (4220, VSS_Y))
+for device in (mip2, mnn2):
+    label(device.G, "YN")
+for device in (mip3, mnn3):
+    label(device.G, "TM")
+for device in (mip2, mip3):
+    body_label(device, 1, "VDD", reach=40)
+for device in (mnn2, mnn3):
+    body_label(device, 1, "VSS", reach=40)
+
+# timer: the return pair may run for about 40 us at a time
+mtu = pmos("MTU", 4680, -320, ("0.3u", "2u", 1), "recharges TM while YN is low", width=14)
+mtd = nmos("MTD", 4680, 300, ("0.3u", "20u", 1), "about 4 nA from IB", width=12)
+ct = Device("CT", "cap", 4800, 100, 14, "")
+note("0.3 pF: the return pair stops once TM falls to the NAND threshold, so a DC sweep of the OTA never sees it",
+     4820, 150, width=22)
+wire(mtu.S, (4700, VDD_Y))
+wire(mtu.D, (4700, 40), mtd.D)
+wire((4700, 40), (4800, 40), ct.c0)
+wire(ct.c1, (4800, VSS_Y))
+net_name((4700, 0), "TM")
+wire(mtd.S, (4700, VSS_Y))
+label(mtu.G, "YN")
+label(mtd.G, "IB")
+body_label(mtu, 1, "VDD", reach=40)
+body_to_rail(mtd, 1, VSS_Y, reach=40)
+
+# return pair into the loop capacitor, on only while YP is low
+mq6 = pmos("MQ6", 5160, -460, ("1u", "0.13u", 1), "switch")
+mbt = pmos("MBT", 5160, -320, ("3.2u", "4u", 1), "two tails, about 80 nA", width=14)
+mbs = pmos("MBS", 5160, -190, ("1u", "0.5u", 1), "tail switch", width=12)
+mb1 = pmos("MB1", 5160, -20, ("0.6u", "20u", 1),
+           "return pair: its current into NC follows VDET - VREF, so it fades as the envelope settles", width=22)
+mb2 = pmos("MB2", 5440, -20, ("0.6u", "20u", 1), "", flip=True)
+mn1 = nmos("MN1", 5160, 300, ("0.3u", "20u", 1), "mirror", width=12)
+mn2 = nmos("MN2", 5440, 300, ("0.3u", "20u", 1), "", flip=True)
+mbo = pmos("MBO", 5700, 150, ("1u", "0.5u", 1),
+           "PMOS switch into NC: gate at VDD in regulation, far above both ends. An off NMOS leaks nA here at fast",
+           width=22)
+
+wire(mq6.S, (5180, VDD_Y))
+wire(mq6.D, mbt.S)
+net_name((5180, -390), "SB")
+wire(mbt.D, mbs.S)
+net_name((5180, -240), "KB")
+wire(mbs.D, (5180, -100), mb1.S)
+wire((5180, -100), (5420, -100), mb2.S)
+net_name((5300, -100), "TB")
+wire(mb1.D, mn1.D)
+net_name((5180, 120), "NB")
+wire(mb2.D, mn2.D)
+net_name((5420, 120), "OB")
+label(mbo.S, "OB", right=True)
+label(mbo.D, "NC", right=True)
+label(mq6.G, "ENB")
+label(mbt.G, "PB")
+label(mbs.G, "YP")
+label(mb1.G, "VDET")
+label(mb2.G, "VREF", right=True)
+label(mn1.G, "NB")
+label(mn2.G, "NB", right=True)
+label(mbo.G, "YP")
+body_to_rail(mq6, 1, VDD_Y)
+body_label(mbt, 1, "VDD")
+body_label(mbs, 1, "VDD")
+body_label(mb1, 1, "VDD", reach=40)
+body_label(mb2, -1, "VDD", reach=40)
+body_to_rail(mn1, 1, VSS_Y, reach=40)
+body_to_rail(mn2, -1, VSS_Y, reach=40)
+body_label(mbo, 1, "VDD", reach=40)
+for device in (mn1, mn2):
+    wire(device.S, (device.S[0], VSS_Y))
+
 # rails
-wire((-1000, VDD_Y), (mq4.B[0] + 60, VDD_Y))
-wire((-1000, VSS_Y), (mu2.D[0] + 60, VSS_Y))
+wire((-1000, VDD_Y), (mbo.B[0] + 60, VDD_Y))
+wire((-1000, VSS_Y), (mbo.B[0] + 60, VSS_Y))
 
 OUT.write_text("\n".join(lines + wires) + "\n")

@@ -365,7 +365,23 @@ The integrators, agc_ota and the bias cell's own branches take the rest; no benc
 
 ## Benchmark
 
-One macro run at tt with the extracted integrators takes 4 min 44 s of one core (user time, AMD EPYC), with 22959 accepted time points and 94481 transient iterations. It was run from the deck that signoff wrote, with `rusage` added, while other runs shared the machine. That is over the 2 minute aim of the plan (first review, CI time): the first cut with schematic integrators and a smaller detector took 1 min 31 s. The extraction's wiring capacitances and the detector's 110 devices make up the difference. The model bench takes 5.9 min of CPU a corner, mostly its own transistor loop, which runs beside the fits (`signoff sim signoff/scopesine.toml model --corner tt,slow,fast`, 6 min 27 s wall).
+One macro run at tt with the extracted integrators now takes 1 min 35 s of one core (user time of `signoff sim signoff/scopesine.toml macro --corner tt --samples 0`, with other runs on the machine), against 4 min 44 s before. An ngspice profile of the old run showed 94 300 Newton iterations for 500 us. The sequencer's XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit, which took 2.4 times the iterations, so the decks set xtrtol back to 7 (failure note on the bridges and trtol). The seeded noise now has samples 500 ns apart in place of 50 ns, at the same density at f0, which leaves a tenth of its breakpoints. The solver runs at reltol 1e-3 with KLU, under an 80 ns step limit. Removing the bridges altogether gave the same iterations and figures, and the extracted netlist's wiring is kept.
+
+Old settings (reltol 5e-4, trtol 1, 100 ns, noise at 50 ns steps) against new, on the same circuits (the commit that split the lossy bleeders):
+
+| Figure | tt, old | tt, new | slow_hot, old | slow_hot, new | Largest move allowed |
+|---|---|---|---|---|---|
+| frequency (kHz) | 160.14 | 160.16 | 185.53 | 185.53 | 0.2% |
+| amplitude OUT0 - OUT180 (mV) | 148.48 | 148.32 | 151.52 | 151.42 | 0.5% |
+| THD (%) | 0.220 | 0.211 | 0.515 | 0.517 | 0.05 points |
+| phase error (deg) | 0.380 | 0.380 | 0.174 | 0.172 | 0.05 deg |
+| one core (s) | 284 | 95 | | 95 | |
+
+The amplitude at READY is not among these figures, because it follows the noise realisation that starts the loop: at slow_hot it read 8.6% with the old noise source and 10.4% with the new one before the amplitude OTA gained its return current (failure note on the overshoot tail). The agc bench runs the same wake-up and a 10% step of VREF at 450 us, and now ends 250 us after the step. It takes 2 min 10 s of one core at tt (listed in signoff/pending against the 2 minute aim), against 6 to 8 min before, and its overshoot at tt is 8.6% with the new settings on the same circuits (8.4% in the previous sign-off run, on the circuits before the common-mode loops were changed).
+
+The macro bench's operating point with EN low no longer needs ngspice's transient fallback: with every block off, many nodes float on leakage, and a 1 TOhm shunt from every node (gshunt, 2 nW at tt) lets dynamic gmin stepping converge at all four corners. The load bench finds its operating point by gmin stepping in all but six of its 124 runs (30 samples and the nominal run at each corner), and the deck says what the fallback leaves unsettled in the other six. It gets both ratios from one AC analysis, with side a driven by 1 and side b by j.
+
+The model bench takes about 1 min of one core a corner (59.5 s at fast, against 5.3 min before). Its transistor loop starts at the model's amplitude and runs 12 cycles after 60 us of settling, and the fits share one operating point (Model).
 
 ## Sign-off
 

@@ -124,5 +124,5 @@ This case came from running the macro bench at more points of the specification'
      - Test or run
    * - 16: The corners do not bracket the common-mode loops. At ss, 1.08 V, 85 C with bcs passives the loops' gain at 2 f0 falls to 3.4, the common mode ripples by 4.06 mV at 2 f0, THD is 5.41% (limit 2) and the amplitude at READY is 10.75% off (limit 10), while every block bench passes there.
      - high
-     - A fourth corner, slow_hot (ss, 1.08 V, 85 C, res, cap and hbt bcs), is in every limits file. An operating point there showed the cause: the outputs sit near 0.6 V, and the cm_loop sense devices (W 1 um, L 10 um) needed so much Vgs that their tails ran in triode, which cut the loop's gain by more than half and left the lossless common mode 60 mV low. The sense devices are now W 2 um, L 4 um, with at least 60 mV of tail headroom at every corner and crossing. The lossless bleeders centre the sense pairs, the lossy loop senses the midpoint of R4, and half of the lossy bleeder current comes from fixed sources so that the gates on VBL stay small (failure note on the sense tails in triode). THD at slow_hot is now SLOWHOT_THD% and the amplitude at READY SLOWHOT_WAKE% off.
+     - A fourth corner, slow_hot (ss, 1.08 V, 85 C, res, cap and hbt bcs), is in every limits file. An operating point there showed the cause: the outputs sit near 0.6 V, and the cm_loop sense devices (W 1 um, L 10 um) needed so much Vgs that their tails ran in triode, which cut the loop's gain by more than half and left the lossless common mode 60 mV low. The sense devices are now W 2 um, L 4 um, with at least 60 mV of tail headroom at every corner and crossing. The lossless bleeders centre the sense pairs, the lossy loop senses the midpoint of R4, and half of the lossy bleeder current comes from fixed sources so that the gates on VBL stay small (failure note on the sense tails in triode). THD at slow_hot is now 0.52% and the amplitude at READY 0.74% off, after the amplitude OTA gained a return pair for the start-up overshoot (failure note on the overshoot tail).
      - Rows thd, wake_amplitude, cm_lossless_stability and cm_lossy_stability at slow_hot in CI; the macro and the block benches at the four crossings (``make crossings``, outside CI).

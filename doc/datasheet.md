@@ -69,7 +69,7 @@ Every branch has a series switch with a short channel, and the mirror gates are 
 
 ## Figures
 
-The tables of this section come from `signoff sim` runs of the final circuits on 2026-12-24, one command per table, and the sign-off run of `.ci/run` on a clean clone (Sign-off, below) gave the same figures for every row that it holds. Figures of benches with an integrator in them are simulated on the extracted layouts of integ_lossless and integ_lossy (the layout keys of signoff/scopesine.toml) and the schematics of the other cells; the detector, comparator and bias benches have no drawn cell in them, and the corner crossings run every block from its schematic.
+The tables of this section come from the sign-off run of `.ci/run` on a clean clone (Sign-off, below) where it holds the figure, and otherwise from the `signoff sim` command that each table names, on the same circuits. Figures of benches with an integrator in them are simulated on the extracted layouts of integ_lossless and integ_lossy (the layout keys of signoff/scopesine.toml) and the schematics of the other cells; the detector, comparator and bias benches have no drawn cell in them, and the corner crossings run every block from its schematic.
 
 ![outputs at tt](outputs_tt.png)
 
@@ -77,40 +77,40 @@ The plot shows the four outputs of the macro bench at tt with the extracted inte
 
 ### Specification table
 
-Every row of the specification and the project's own rows, with the figure at each corner where the row holds it. The figures are those of the clean-clone `.ci/run` (Sign-off, below); `signoff sim signoff/scopesine.toml BENCH --corner tt,slow,fast` gives the same. Extracted means a bench with the extracted integrators and the schematics of the other cells. The margin is the distance of the worst corner from its limit, as a share of the limit. Rows with samples give the worst sample.
+Every row of the specification and the project's own rows, with the figure at each corner where the row holds it. The figures are those of the clean-clone `.ci/run` (Sign-off, below); `signoff sim signoff/scopesine.toml BENCH --corner tt,slow,fast,slow_hot` gives the same. Extracted means a bench with the extracted integrators and the schematics of the other cells. Rows with samples give the range of the samples.
 
-| Row | Figure | tt | slow | fast | Limit | Margin | Source |
+| Row | Figure | tt | slow | fast | slow_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| freq_typ | frequency (kHz) | 160.13 | | | 150 to 170 | 5.8% | extracted |
-| freq_corners | frequency (kHz) | 160.13 | 135.69 | 190.84 | 110 to 220 | 13% (fast) | extracted |
-| sustained | sustain ratio | 0.9998 | 0.9987 | 1.0003 | 0.98 to 1.02 | 0.019 (slow) | extracted |
-| amp_i | OUT0 - OUT180 peak (mV) | 148.5 | 149.0 | 144.6 | 120 to 180 | 20% (fast) | extracted |
-| amp_q | OUT90 - OUT270 peak (mV) | 147.8 | 148.0 | 144.5 | 120 to 180 | 20% (fast) | extracted |
-| amp_i_mismatch, amp_q_mismatch (project's) | both peaks, 10 samples (mV) | 139.4 to 160.1 | | | 120 to 180 | 11% | extracted |
-| thd | THD, worst output (%) | 0.44 | 0.58 | 0.89 | 2 | 56% (fast) | extracted |
-| thd_stretch | THD, worst output (%) | 0.44 | | | 0.5, stretch | 12% | extracted |
-| phase | quadrature phase error (deg) | 0.38 | 0.98 | 1.19 | 3 | 60% (fast) | extracted |
-| phase_mismatch | phase error, 10 samples (deg) | 0.45 | | | 3 | 85% | extracted |
-| wake_time | EN to READY (us) | 215.7 | 255.1 | 174.6 | 500 | 49% (slow) | extracted |
-| wake_amplitude | amplitude error at READY (%) | 4.19 | 2.12 | 0.87 | 10 | 58% (tt) | extracted |
-| power_run | running power (uW) | 104.5 | | | 110 | 5.0% | extracted |
-| idd_off | power-down VDD current (uA) | | | 0.209 | 1 | 79% | extracted |
-| load_lossless | gm_x / (gm_d + gds) | 0.820 | 0.815 | 0.824 | 0.9 | 8.4% (fast) | extracted |
-| load_lossy | gm_x / (gm_d + gds) | 0.820 | 0.815 | 0.823 | 0.9 | 8.6% (fast) | extracted |
-| load_lossless_mismatch, load_lossy_mismatch | the same, 30 samples a corner | 0.808 to 0.845 over all | | | 0.9 | 6.1% | extracted |
-| cm_lossless_stability | phase margin (deg) | 77.1 | 76.2 | 79.4 | 45 | 69% (slow) | extracted |
-| cm_lossy_stability | phase margin (deg) | 56.1 | 55.5 | 59.3 | 45 | 23% (slow) | extracted |
-| bias_startup | bias start-up on a 10 us ramp (us) | 7.6 | 8.3 | 7.3 | 20 | 59% (slow) | schematic |
-| agc_stability | overshoot after a 10% VREF step (%) | 8.4 | 11.9 | 1.4 | 20 | 40% (slow) | extracted |
-| model_freq | model frequency against the transistors (%) | 0.52 | 0.86 | 0.82 | 3 | 71% (slow) | model, fitted to extracted |
-| model_sfdr | SFDR over 1000 cycles (dBc) | 53.9 | 46.5 | 47.9 | 45, stretch | 1.5 dB (slow) | model |
-| logic_bench | failed checks of the sequencer testbench | 0 of 4641 | | | 0 | | RTL |
-| logic_reset | unknown output bits after reset | 0 of 100 | | | 0 | | RTL |
-| flow_route | violations after detailed routing | 0 | | | 0 | | flow |
-| flow_setup | worst setup slack, slow and fast (ns) | 599.5 | | | 0 | | flow |
-| flow_hold | worst hold slack, slow and fast (ns) | 0.128 | | | 0 | | flow |
+| freq_typ | frequency (kHz) | 160.16 | | | | 150 to 170 | extracted |
+| freq_corners | frequency (kHz) | 160.16 | 135.76 | 190.91 | 185.53 | 110 to 220 | extracted |
+| sustained | sustain ratio | 0.9999 | 0.9996 | 0.9978 | 1.0002 | 0.98 to 1.02 | extracted |
+| amp_i | OUT0 - OUT180 peak (mV) | 148.3 | 148.8 | 146.0 | 151.4 | 120 to 180 | extracted |
+| amp_q | OUT90 - OUT270 peak (mV) | 147.6 | 147.8 | 146.0 | 150.7 | 120 to 180 | extracted |
+| amp_i_mismatch, amp_q_mismatch (project's) | both peaks, 10 samples (mV) | 142.1 to 150.9 | | | | 120 to 180 | extracted |
+| thd | THD, worst output (%) | 0.21 | 0.48 | 0.69 | 0.52 | 2 | extracted |
+| thd_stretch | THD, worst output (%) | 0.21 | | | | 0.5, stretch | extracted |
+| phase | quadrature phase error (deg) | 0.38 | 0.95 | 0.91 | 0.17 | 3 | extracted |
+| phase_mismatch | phase error, 10 samples (deg) | 0.47 | | | | 3 | extracted |
+| wake_time | EN to READY (us) | 217.4 | 256.5 | 182.6 | 182.7 | 500 | extracted |
+| wake_amplitude | amplitude error at READY (%) | 0.49 | 0.39 | 8.06 | 0.74 | 10 | extracted |
+| power_run | running power (uW) | 104.9 | | | | 110 | extracted |
+| idd_off | power-down VDD current (uA) | | | 0.251 | | 1 | extracted |
+| load_lossless | gm_x / (gm_d + gds) | 0.820 | 0.815 | 0.823 | 0.814 | 0.9 | extracted |
+| load_lossy | gm_x / (gm_d + gds) | 0.820 | 0.815 | 0.822 | 0.813 | 0.9 | extracted |
+| load_lossless_mismatch, load_lossy_mismatch | the same, 30 samples a corner | 0.797 to 0.836 over all | | | | 0.9 | extracted |
+| cm_lossless_stability | phase margin (deg) | 71.5 | 71.3 | 73.5 | 73.6 | 45 | extracted |
+| cm_lossy_stability | phase margin (deg) | 63.3 | 62.3 | 67.4 | 65.4 | 45 | extracted |
+| bias_startup | bias start-up on a 10 us ramp (us) | 7.6 | 8.3 | 7.3 | 8.1 | 20 | schematic |
+| agc_stability | overshoot after a 10% VREF step (%) | 8.3 | 12.6 | 1.6 | 0.7 | 20 | extracted |
+| model_freq | model frequency against the transistors (%) | 0.52 | 0.85 | 0.76 | 0.66 | 3 | model, fitted to extracted |
+| model_sfdr | SFDR over 1000 cycles (dBc) | 53.9 | 46.4 | 47.9 | 51.3 | 45, stretch | model |
+| logic_bench | failed checks of the sequencer testbench | 0 | | | | 0 | RTL |
+| logic_reset | unknown output bits after reset | 0 | | | | 0 | RTL |
+| flow_route | violations after detailed routing | 0 | | | | 0 | flow |
+| flow_setup | worst setup slack, slow and fast (ns) | 599.5 | | | | 0 | flow |
+| flow_hold | worst hold slack, slow and fast (ns) | 0.128 | | | | 0 | flow |
 
-The logic and flow rows are held at one corner because RTL simulation has no process corner and the flow script times its own slow and fast corners (Sequencer, below). At fast the running power is 163 uW; the specification sets its limit at typical only.
+The logic and flow rows are held at one corner because RTL simulation has no process corner and the flow script times its own slow and fast corners (Sequencer, below). At fast the running power is 163.5 uW; the specification sets its limit at typical only.
 
 ![spectrum of OUT0 at tt](spectrum_tt.png)
 
@@ -118,14 +118,15 @@ The spectrum of OUT0 over the last 32 cycles of the macro bench at tt (extracted
 
 Figures that no row holds, from the same run:
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| growth at the start-up tail (e-folds a cycle) | 0.65 | 0.91 | 0.34 |
-| VSTR - VCTL during the growth (mV) | 233 | 222 | 191 |
-| VSTR - VCTL in regulation (mV) | -67 | -52 | 10 |
-| VDET - VREF in regulation (mV) | -2.3 | -0.6 | -9.0 |
-| common-mode ripple at 2 f0 (mV) | 0.29 | 0.30 | 0.59 |
-| smallest tail drain-source voltage (mV) | 453 | 257 | 647 |
+| Figure | tt | slow | fast | slow_hot |
+|---|---|---|---|---|
+| growth at the start-up tail (e-folds a cycle) | 0.71 | 0.96 | 0.38 | 0.55 |
+| VSTR - VCTL during the growth (mV) | 220 | 298 | 157 | 255 |
+| VSTR - VCTL in regulation (mV) | -72 | -54 | -28 | -36 |
+| VDET - VREF in regulation (mV) | -2.3 | -0.8 | -6.0 | -1.9 |
+| common-mode ripple at 2 f0 (mV) | 0.13 | 0.17 | 0.49 | 0.39 |
+| smallest tail drain-source voltage (mV) | 450 | 252 | 635 | 317 |
+| running power (uW) | 104.9 | 61.9 | 163.5 | 106.5 |
 
 The power is that of VDD alone, because the sequencer runs in d_cosim and draws no current there. Its 8 flops clocked at up to 190 kHz are estimated well under 0.1 uW.
 
@@ -151,7 +152,7 @@ The amplitude spread comes mostly from the offsets of the OTA and of the detecto
 
 The envelope of OUT0 - OUT180 at each corner, from the macro bench with the extracted integrators (`make plot`), grows from the injected noise by about 9 e-folds, overshoots once and settles before READY (dotted).
 
-READY rises 216 us after EN at tt, 255 us at slow and 175 us at fast, 32 SQ cycles after BIAS_OK (macro bench, extracted integrators). On the bias bench, with EN tied to a supply that ramps over 10 us, BIAS_OK rises at 5.8, 7.3 and 5.0 us and the unit current is within 5% of its final value from 7.6, 8.3 and 7.3 us (schematic). While the amplitude grows, the loop capacitor is discharged and the steering gives M13, M14 the full start-up tail; as VDET nears VREF the clamp brings VCTL to about 40 mV under VSTR and lets go, and the PI loop takes over. At READY the envelope is within 4.2, 2.1 and 0.9% of its final value, and within 7.2% over the 30 mismatch samples. The amplitude loop overshoots by 8.4, 12.0 and 1.4% after a 10% step of VREF (`signoff sim signoff/scopesine.toml agc --corner tt,slow,fast`, extracted integrators, limit 20%).
+READY rises 217 us after EN at tt, 256 us at slow, 183 us at fast and 183 us at slow_hot, 32 SQ cycles after BIAS_OK (macro bench, extracted integrators, clean-clone CI run). On the bias bench, with EN tied to a supply that ramps over 10 us, BIAS_OK rises at 5.8, 7.3 and 5.0 us at tt, slow and fast and the unit current is within 5% of its final value from 7.6, 8.3 and 7.3 us, 8.1 us at slow_hot (schematic). While the amplitude grows, the loop capacitor is discharged and the steering gives M13, M14 the full start-up tail. As VDET nears VREF the clamp brings VCTL to about 40 mV under VSTR and lets go, and the PI loop takes over. If the envelope has overshot so far that VDET is 40 to 55 mV over VREF, a comparator in the OTA starts a return pair that drives the loop capacitor with about 80 nA more for up to 40 us, so the envelope comes down in a few cycles (failure note on the overshoot tail). At READY the envelope is within 0.49, 0.39, 8.1 and 0.74% of its final value at tt, slow, fast and slow_hot. At fast the overshoot is only about 16%, too small to start the return pair, and it decays with the loop's own time constant (listed in signoff/pending against the 5% aim). The amplitude loop overshoots by 8.3, 12.6, 1.6 and 0.7% after a 10% step of VREF (agc bench in the same run, limit 20%).
 
 ### Block benches
 
@@ -159,14 +160,14 @@ Each block bench feeds its block from the bias cell, at the common mode and sour
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| power-down VDD current (uA) | 0.007 | 0.007 | 0.209 | 1 at fast | pd, extracted |
-| load ratio gm_x/(gm_d + gds), lossless | 0.820 | 0.815 | 0.824 | 0.9 | load, extracted |
-| load ratio gm_x/(gm_d + gds), lossy | 0.820 | 0.815 | 0.823 | 0.9 | load, extracted |
+| power-down VDD current (uA) | 0.011 | 0.007 | 0.251 | 1 at fast | pd, extracted |
+| load ratio gm_x/(gm_d + gds), lossless | 0.820 | 0.815 | 0.823 | 0.9 | load, extracted |
+| load ratio gm_x/(gm_d + gds), lossy | 0.820 | 0.815 | 0.822 | 0.9 | load, extracted |
 | gm_x/gm_d from the operating point, lossless | 0.822 | 0.816 | 0.827 | | load, extracted |
-| common-mode loop phase margin, lossless (deg) | 77.1 | 76.2 | 79.4 | 45 | cm, extracted |
-| common-mode loop phase margin, lossy (deg) | 56.1 | 55.5 | 59.3 | 45 | cm, extracted |
-| common-mode loop unity gain, lossless and lossy (MHz) | 1.94, 3.31 | 1.86, 3.15 | 1.95, 3.33 | | cm, extracted |
-| common-mode loop gain at 2 f0, lossless and lossy | 5.9, 9.2 | 5.6, 9.0 | 5.8, 8.2 | | cm, extracted |
+| common-mode loop phase margin, lossless (deg) | 71.5 | 71.3 | 73.5 | 45 | cm, extracted |
+| common-mode loop phase margin, lossy (deg) | 63.3 | 62.3 | 67.4 | 45 | cm, extracted |
+| common-mode loop unity gain, lossless and lossy (MHz) | 3.48, 3.87 | 3.29, 3.57 | 3.48, 3.87 | | cm, extracted |
+| common-mode loop gain at 2 f0, lossless and lossy | 10.8, 9.5 | 10.1, 8.9 | 10.5, 8.8 | | cm, extracted |
 | bias start-up on a 10 us ramp, within 5% (us) | 7.6 | 8.3 | 7.3 | 20 | bias, schematic |
 | bias unit current (uA) | 1.00 | 0.66 | 1.43 | | bias, schematic |
 | detector set point, VDET = VREF (mV) | 149.4 | 149.1 | 150.1 | | detector, schematic |
@@ -184,34 +185,35 @@ Each block bench feeds its block from the bias cell, at the common mode and sour
 | steering sweep: spread of the lossy load current (%) | 13.1 | 15.4 | 14.2 | | steer, extracted |
 | steering sweep: common-mode movement (mV) | 8.5 | 6.6 | 12.5 | | steer, extracted |
 
-Over 30 mismatch samples at each corner the load ratios stay between 0.808 and 0.845 (load rows with samples). In 5 of the load bench's 93 runs of the clean-clone CI, all of them slow samples, ngspice finds the operating point only through its transient fallback; the bench's comments give the runs that show the ratio moving by 3e-4 at most between the two ways. The common-mode loops' gain at 2 f0 stays under the 10 that the plan asked for, and the ripple it leaves is 0.6 mV or less (signoff/pending).
+At slow_hot the common-mode loops give phase margins of 73.6 and 65.4 degrees, unity gain at 3.08 and 3.38 MHz and a loop gain at 2 f0 of 9.3 and 8.1 (lossless and lossy), the load ratios are 0.814 and 0.813, and the power-down current is 0.020 uA. The common-mode figures are from `signoff sim signoff/scopesine.toml cm --corner tt,slow,fast,slow_hot --samples 0` on the same integrators, The bias, detector and comparator rows are from the earlier runs at three corners, and those blocks have not changed since. The OTA and steering rows are also from those runs, before the integrators' bleeders and the OTA's return pair changed, and were not rerun on the final circuits (the macro and agc benches that the rows hold were). Over 30 mismatch samples at each of the four corners the load ratios stay between 0.797 and 0.836 (load rows with samples). In 6 of the load bench's 124 runs, all of them slow or slow_hot samples, ngspice finds the operating point only through its transient fallback, and the deck says what that leaves unsettled. The common-mode loops' gain at 2 f0 is 8.1 to 10.8, around the 10 that the plan asked for, and the ripple it leaves is 0.5 mV or less (signoff/pending).
 
-Each integrator has its own configuration, whose integ bench drives the extracted block alone with its next stage's load and gives its unity-gain frequency Gm/(2 pi C) from the pair's short-circuit transconductance and the whole output capacitance (`signoff run signoff/integ_lossless.toml`, `signoff run signoff/integ_lossy.toml`, limit 110 to 220 kHz):
+Each integrator has its own configuration, whose integ bench drives the extracted block alone with its next stage's load and gives its unity-gain frequency Gm/(2 pi C) from the pair's short-circuit transconductance and the whole output capacitance (`signoff run signoff/integ_lossless.toml`, `signoff run signoff/integ_lossy.toml` in the clean-clone CI run, limit 110 to 220 kHz):
 
-| Integrator | tt | slow | fast |
-|---|---|---|---|
-| integ_lossless: Gm (uS), C (pF), fu (kHz) | 15.33, 15.16, 161.0 | 14.16, 16.51, 136.6 | 16.72, 13.81, 192.7 |
-| integ_lossy: Gm (uS), C (pF), fu (kHz) | 15.35, 15.03, 162.6 | 14.19, 16.35, 138.2 | 16.73, 13.71, 194.2 |
+| Integrator | tt | slow | fast | slow_hot |
+|---|---|---|---|---|
+| integ_lossless: Gm (uS), C (pF), fu (kHz) | 15.33, 15.16, 160.9 | 14.16, 16.51, 136.5 | 16.72, 13.81, 192.7 | 16.18, 13.79, 186.7 |
+| integ_lossy: Gm (uS), C (pF), fu (kHz) | 15.35, 15.03, 162.6 | 14.20, 16.34, 138.3 | 16.73, 13.71, 194.2 | 16.24, 13.68, 188.9 |
 
 ### Corner crossings
 
-Each block's shortest bench once at the crossings of the specification's ranges, on the schematics (`make crossings`, 2026-12-24, which runs benches/crossings.toml). Every row that the specification holds on these benches is met at all four.
+The macro and each block's shortest bench once at four crossings of the specification's ranges, with the extracted integrators (`make crossings`, which runs benches/crossings.toml). The block benches ran on the commit that split the lossy bleeders, and the macro on the final circuits. Every row that the specification holds at every corner is met at all four. The run reports misses only for freq_typ, thd_stretch and power_run, which the specification holds at tt alone.
 
 | Figure | ff, 1.08 V, 85 C | ss, 1.08 V, -40 C, res and cap bcs | ff, 1.32 V, 85 C, res and cap wcs | ss, 1.08 V, 85 C |
 |---|---|---|---|---|
+MACRO_ROWS
 | bias start-up (us), limit 20 | 7.4 | 8.2 | 7.1 | 7.9 |
 | bias unit current (uA) | 1.23 | 0.81 | 1.18 | 1.13 |
-| load ratio, lossless and lossy, limit 0.9 | 0.824, 0.823 | 0.815, 0.815 | 0.825, 0.823 | 0.814, 0.814 |
-| common-mode phase margin, lossless and lossy (deg), limit 45 | 79.9, 58.5 | 76.9, 53.1 | 79.3, 57.1 | 85.3, 64.9 |
-| common-mode loop gain at 2 f0, lossless and lossy | 5.6, 7.9 | 6.5, 9.5 | 5.9, 8.6 | 3.7, 6.2 |
-| integ_lossless fu (kHz) | 159.3 | 201.2 | 135.4 | 156.4 |
-| integ_lossy fu (kHz) | 161.5 | 203.9 | 137.4 | 159.1 |
+| load ratio, lossless and lossy, limit 0.9 | 0.823, 0.823 | 0.815, 0.815 | 0.824, 0.823 | 0.813, 0.813 |
+| common-mode phase margin, lossless and lossy (deg), limit 45 | 74.7, 68.8 | 71.0, 62.0 | 73.4, 67.1 | 73.6, 65.7 |
+| common-mode loop gain at 2 f0, lossless and lossy | 9.1, 7.8 | 11.0, 9.2 | 9.8, 8.7 | 8.9, 8.0 |
+| integ_lossless fu (kHz) | 156.2 | 196.7 | 132.9 | 153.5 |
+| integ_lossy fu (kHz) | 157.7 | 198.3 | 134.3 | 155.3 |
 | detector set point (mV) | 150.5 | 148.7 | 150.2 | 152.2 |
 | OTA gm (nS), offset (mV) | 89, -10.3 | 131, -1.9 | 88, -10.7 | 94, -3.0 |
 | comparator hysteresis (mV), delay (ns) | 5.7, 223 | 6.3, 274 | 4.5, 217 | 5.7, 255 |
-| power-down VDD current (uA), limit 1 | 0.175 | 0.006 | 0.209 | 0.018 |
+| power-down VDD current (uA), limit 1 | 0.190 | 0.007 | 0.223 | 0.019 |
 
-With passives at the opposite end from the transistors, the integrators' unity-gain frequency spans 135 to 204 kHz, inside the 110 to 220 kHz of the frequency row at every corner. The common-mode loop gain at 2 f0 is lowest at ss, 1.08 V, 85 C (3.7 on the lossless loop), which is listed with the other loop gains in signoff/pending. No block stops working at a crossing.
+With passives at the opposite end from the transistors, the macro runs from 132.6 to 195.5 kHz, inside the 110 to 220 kHz of the frequency row. THD is highest at ff, 1.08 V, 85 C, where the lossless common-mode loop has its least gain at 2 f0. No block stops working at a crossing.
 
 ## Layout
 

@@ -23,7 +23,7 @@ The frequency follows f0 = 1/(2 pi sqrt(C1' C2' (R1 + 2/gm1)(R2 + 2/gm9))), with
 
 ## Results
 
-The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-24, commit "Time-limit the amplitude OTA's return pair...", CI_TIME on 8 cores), which ended SIGNOFF PASS: all 28 rows are met at tt, slow, fast and slow_hot, and each of the three planted faults fails its row. Both integrators are drawn, and every bench that instantiates them simulates their extraction; the bias cell, detector, amplitude OTA and comparator are simulated from their schematics, in ngspice with the kit's models. The Source column says which. Worst means the worst corner of the row, or the worst sample for the rows with mismatch samples; all means the four corners.
+The figures below come from the `signoff run signoff/scopesine.toml` of `.ci/run` on a clean clone (2026-12-24, commit "Give the figures at four corners and the crossings...", 13 min 4 s on 8 cores), which ended SIGNOFF PASS: all 28 rows are met at tt, slow, fast and slow_hot, and each of the three planted faults fails its row. Both integrators are drawn, and every bench that instantiates them simulates their extraction; the bias cell, detector, amplitude OTA and comparator are simulated from their schematics, in ngspice with the kit's models. The Source column says which. Worst means the worst corner of the row, or the worst sample for the rows with mismatch samples; all means the four corners.
 
 | Figure | Limit | Corners | Worst | Source | Status |
 |---|---|---|---|---|---|

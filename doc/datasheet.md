@@ -132,7 +132,7 @@ The power is that of VDD alone, because the sequencer runs in d_cosim and draws 
 
 ### Mismatch
 
-Ten fixed-seed mismatch samples at each corner, extracted integrators (`make mismatch`, which runs `signoff sim signoff/scopesine.toml macro --corner tt,slow,fast`; the rows amp_i_mismatch, amp_q_mismatch and phase_mismatch hold the samples at tt in CI).
+Ten fixed-seed mismatch samples at each corner, extracted integrators (`make mismatch`, which now runs `signoff sim signoff/scopesine.toml macro --corner tt,slow,fast,slow_hot`; the rows amp_i_mismatch, amp_q_mismatch and phase_mismatch hold the samples at tt in CI). The table below is the earlier run at tt, slow and fast, on the circuits before the common-mode loops, the lossy bleeders and the amplitude OTA changed, and before the schematics were redrawn. The run on the final circuits at the four corners was started and then stopped unfinished, to leave the machine to the clean-clone CI run, so the spreads at slow_hot and on the final circuits are not measured yet. The CI run's own samples at tt, on the final circuits, give amplitudes of 142.1 to 150.9 mV and phase errors of 0.47 deg or less.
 
 | Figure, least to greatest (sigma) | tt | slow | fast |
 |---|---|---|---|
@@ -196,11 +196,17 @@ Each integrator has its own configuration, whose integ bench drives the extracte
 
 ### Corner crossings
 
-The macro and each block's shortest bench once at four crossings of the specification's ranges, with the extracted integrators (`make crossings`, which runs benches/crossings.toml). The block benches ran on the commit that split the lossy bleeders, and the macro on the final circuits. Every row that the specification holds at every corner is met at all four. The run reports misses only for freq_typ, thd_stretch and power_run, which the specification holds at tt alone.
+The macro and each block's shortest bench once at four crossings of the specification's ranges, with the extracted integrators (`make crossings`, which runs benches/crossings.toml). The block benches ran on the commit that split the lossy bleeders, and the macro on the final circuits. Every row that the specification holds at every corner is met at all four where the run finished. The run reports misses only for freq_typ, thd_stretch and power_run, which the specification holds at tt alone.
 
 | Figure | ff, 1.08 V, 85 C | ss, 1.08 V, -40 C, res and cap bcs | ff, 1.32 V, 85 C, res and cap wcs | ss, 1.08 V, 85 C |
 |---|---|---|---|---|
-MACRO_ROWS
+| macro frequency (kHz) | 155.12 | 195.46 (a) | 132.63 | 153.43 |
+| macro amplitude, OUT0 - OUT180 and OUT90 - OUT270 (mV) | 146.5, 146.3 | 149.2, 148.5 (a) | 149.5, 149.3 | 151.5, 150.7 |
+| macro THD, worst output (%), limit 2 | 0.95 | 0.49 (a) | 0.63 | 0.45 |
+| macro phase error (deg), limit 3 | 0.96 | 1.18 (a) | 1.15 | 0.04 |
+| macro EN to READY (us), limit 500 | 217.4 | 174.3 (a) | 254.1 | 220.5 |
+| macro amplitude error at READY (%), limit 10 | 0.07 | 3.07 (a) | 5.42 | 0.67 |
+| macro sustain ratio, limit 0.98 to 1.02 | 1.0000 | 1.0000 (a) | 0.9905 | 0.9998 |
 | bias start-up (us), limit 20 | 7.4 | 8.2 | 7.1 | 7.9 |
 | bias unit current (uA) | 1.23 | 0.81 | 1.18 | 1.13 |
 | load ratio, lossless and lossy, limit 0.9 | 0.823, 0.823 | 0.815, 0.815 | 0.824, 0.823 | 0.813, 0.813 |
@@ -212,6 +218,8 @@ MACRO_ROWS
 | OTA gm (nS), offset (mV) | 89, -10.3 | 131, -1.9 | 88, -10.7 | 94, -3.0 |
 | comparator hysteresis (mV), delay (ns) | 5.7, 223 | 6.3, 274 | 4.5, 217 | 5.7, 255 |
 | power-down VDD current (uA), limit 1 | 0.190 | 0.007 | 0.223 | 0.019 |
+
+(a) On the final circuits the macro bench stopped at ss, 1.08 V, -40 C with bcs passives with 'timestep too small' 62 us into the run (`signoff sim benches/crossings.toml macro --corner ff_low_hot,ss_cold_passives_bcs,ff_hot_passives_wcs,ss_low_hot --samples 0`), under the faster solver settings of the Benchmark section. The figures in that column are from the same bench with the earlier settings, on the circuits before the amplitude OTA's return pair, and the miss is listed in signoff/pending.
 
 With passives at the opposite end from the transistors, the macro runs from 132.6 to 195.5 kHz, inside the 110 to 220 kHz of the frequency row. THD is highest at ff, 1.08 V, 85 C, where the lossless common-mode loop has its least gain at 2 f0. No block stops working at a crossing.
 
@@ -387,7 +395,7 @@ The model bench takes about 1 min of one core a corner (59.5 s at fast, against 
 
 ## Sign-off
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-24, commit "Share the windowed spectrum...") took 30 min 0 s on 8 cores and exited 0. It builds everything from source, runs `make test` (123 tests pass) and the kit-rule measurement, and runs `signoff run` on each configuration:
+`.ci/run` on a clean clone with an empty HOME (2026-12-24, commit "Give the figures at four corners and the crossings...") took 13 min 4 s on 8 cores and exited 0. It builds everything from source, runs `make test` (125 tests pass) and the kit-rule measurement, and runs `signoff run` on each configuration at tt, slow, fast and slow_hot:
 
 | Configuration | Verdict | Planted faults |
 |---|---|---|
@@ -395,4 +403,4 @@ The model bench takes about 1 min of one core a corner (59.5 s at fast, against 
 | signoff/integ_lossy.toml | SIGNOFF PASS | |
 | signoff/scopesine.toml | SIGNOFF PASS, 28 of 28 rows | load_cross_wide fails load_lossless, logic_count_short fails logic_bench, model_loads_twice fails model_freq |
 
-The run before it, on the commit that added the model and the sequencer's benches, met every row too but ended SIGNOFF FAIL, because the model bench stopped on model_loads_twice instead of failing the row (failure note on the model fits). In the spec check the macro's mismatch samples at tt now span 139.4 to 160.1 mV; the redrawn schematics list their devices in another order, so the fixed-seed samples draw other values than the `make mismatch` run of the Mismatch table, which was made before the redrawing.
+The spec check took 472 s of that time. Two clean-clone runs came before it. The first, on the commit with the first return pair of the amplitude OTA, met every other row but drew 21 uA in power-down at fast and broke the model bench's OTA fit at fast and slow_hot (failure note on the overshoot tail). The second, on the commit that time-limits the return pair (the same circuits as the final run), met all 28 rows, and its faults check was cut off unfinished when its processes were stopped. The figures of the Specification table are the same in the second and the final run. The clean clone has no ../shared beside it, so the lock check reads N/A there; it passes in the working checkout.

@@ -132,17 +132,19 @@ The power is that of VDD alone, because the sequencer runs in d_cosim and draws 
 
 ### Mismatch
 
-Ten fixed-seed mismatch samples at each corner, extracted integrators (`make mismatch`, which now runs `signoff sim signoff/scopesine.toml macro --corner tt,slow,fast,slow_hot`; the rows amp_i_mismatch, amp_q_mismatch and phase_mismatch hold the samples at tt in CI). The table below is the earlier run at tt, slow and fast, on the circuits before the common-mode loops, the lossy bleeders and the amplitude OTA changed, and before the schematics were redrawn. The run on the final circuits at the four corners was started and then stopped unfinished, to leave the machine to the clean-clone CI run, so the spreads at slow_hot and on the final circuits are not measured yet. The CI run's own samples at tt, on the final circuits, give amplitudes of 142.1 to 150.9 mV and phase errors of 0.47 deg or less.
+Ten fixed-seed mismatch samples at each corner, extracted integrators (`make mismatch`, which runs `signoff sim signoff/scopesine.toml macro --corner tt,slow,fast,slow_hot`, on the final circuits; the rows amp_i_mismatch, amp_q_mismatch and phase_mismatch hold the samples at tt in CI). One sample at slow (sample 9) and one at slow_hot stopped with 'timestep too small' near 61 us under the faster solver settings, so those corners give nine samples (listed in signoff/pending).
 
-| Figure, least to greatest (sigma) | tt | slow | fast |
-|---|---|---|---|
-| amplitude OUT0 - OUT180 (mV) | 141.7 to 159.2 (5.5) | 140.8 to 160.8 (6.3) | 139.6 to 154.2 (4.9) |
-| amplitude OUT90 - OUT270 (mV) | 141.1 to 158.3 (5.5) | 139.9 to 159.3 (6.3) | 139.6 to 154.1 (4.9) |
-| quadrature phase error (deg) | 0.34 to 0.46 | 0.93 to 1.12 | 1.02 to 1.41 |
-| frequency (kHz) | 159.2 to 160.7 | 134.6 to 136.4 | 189.7 to 191.2 |
-| THD, worst output (%) | 0.36 to 0.69 | 0.53 to 0.99 | 0.81 to 1.09 |
-| amplitude error at READY (%) | 3.4 to 7.2 | 1.9 to 4.2 | 0.5 to 6.7 |
-| power (uW) | 102.1 to 108.1 | 59.6 to 64.5 | 160.3 to 167.1 |
+| Figure, least to greatest (sigma) | tt | slow | fast | slow_hot |
+|---|---|---|---|---|
+| amplitude OUT0 - OUT180 (mV) | 143.0 to 150.9 (2.7) | 142.2 to 151.8 (3.5) | 141.0 to 149.1 (2.5) | 144.8 to 155.9 (3.8) |
+| amplitude OUT90 - OUT270 (mV) | 142.1 to 149.7 (2.6) | 140.9 to 150.1 (3.2) | 140.7 to 148.6 (2.5) | 144.1 to 154.7 (3.6) |
+| quadrature phase error (deg) | 0.38 to 0.47 | 0.96 to 1.08 | 0.80 to 0.98 | 0.18 to 0.25 |
+| frequency (kHz) | 159.1 to 161.0 | 134.3 to 137.0 | 190.0 to 191.4 | 184.4 to 185.8 |
+| THD, worst output (%) | 0.25 to 0.53 | 0.51 to 1.10 | 0.60 to 0.96 | 0.32 to 0.77 |
+| amplitude error at READY (%) | 0.5 to 1.7 | 0.1 to 1.7 | 6.1 to 11.5 | 0.7 to 12.8 |
+| power (uW) | 101.0 to 110.1 | 58.8 to 66.1 | 159.0 to 169.6 | 103.6 to 108.4 |
+
+Under mismatch the amplitude at READY passes the 10% of the wake_amplitude row in one sample at fast (11.5%) and one at slow_hot (12.8%), where the start-up overshoot is too small to start the OTA's return pair and decays with the loop's own time constant. The specification holds that row at the corners and not over mismatch, and these samples are listed in signoff/pending. THD passes the 1% aim in one sample at slow (1.10%), and one sample at tt draws 110.1 uW against the 110 uW of the power row at typical, which the row holds at the nominal corner only.
 
 The amplitude spread comes mostly from the offsets of the OTA and of the detector's V-I followers. On the detector bench with 10 fixed-seed samples at tt (150 mV in, bias cell, a working configuration with the same peak_det netlist) VDET spreads from 242 to 257 mV, a set point of 147 to 155 mV, and the peak-to-peak ripple of VDET grows from 16 mV to 25 to 63 mV, because an offset in a V-I pair leaves a part at f0. The growth rate is left out of the samples: their offsets start the loop from a few mV, so the envelope passes from 1 mV to a fifth of its final value in fewer than the three cycles that the fit needs.
 

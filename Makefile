@@ -42,18 +42,11 @@ build/model/scopesine.osdi: model/scopesine.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# Seeded noise into OUT0 over the first 100 us: 19 nA rms at 50 ns steps is a
-# density of 6 pA/rtHz, the current noise referred to OUT0 that .noise gave near
-# f0 for the two integrators at tt (with 1 uA ideal bias and the steering at its start-up end).
-# macro_noise.spice keeps the 50 ns steps for the model bench's transistor loop. The macro
-# bench takes the same density at f0 from samples 500 ns apart (rms raised by 1/sinc^2 of
-# f0 times the step for the interpolation), which leaves it a tenth of the breakpoints.
-noise: build/noise/macro_noise.spice build/noise/macro_noise_500ns.spice
-
-build/noise/macro_noise.spice: analysis/noise_pwl.py build/venv/.done
-	@mkdir -p build/noise
-	$(PYTHON) analysis/noise_pwl.py --seed 1 --rms 19e-9 --step 50e-9 --stop 100e-6 \
-	  --node 0 out0 --name inoise --out $@
+# Seeded noise into OUT0 over the first 100 us for the macro and agc benches: a density of
+# 6 pA/rtHz at f0, the current noise referred to OUT0 that .noise gave near f0 for the two
+# integrators at tt (with 1 uA ideal bias and the steering at its start-up end). Samples are
+# 500 ns apart, with the rms raised by 1/sinc^2 of f0 times the step for the interpolation.
+noise: build/noise/macro_noise_500ns.spice
 
 build/noise/macro_noise_500ns.spice: analysis/noise_pwl.py build/venv/.done
 	@mkdir -p build/noise

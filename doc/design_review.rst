@@ -44,7 +44,7 @@ First review
      - Rows load_lossless, load_lossy and their 30-sample mismatch rows; the planted fault load_cross_wide (cross pair wider than the diode), which must fail load_lossless.
    * - READY has no power-on reset, and 32 cycles may come before the amplitude settles.
      - high
-     - BIAS_OK from bias_cgm resets the sequencer with EN. The amplitude loop must settle within the count.
+     - BIAS_OK from bias_cgm resets the sequencer with EN, which covers EN high on a fast supply ramp only (case 17). The amplitude loop must settle within the count.
      - Row wake_amplitude at every corner; row logic_reset (rtl/seq_reset_tb.sv starts with EN high and BIAS_OK low while every input is unknown, 0 unknown bits in 100 samples), and row logic_bench, whose cases hold BIAS_OK low at power-up and during the count.
    * - With the largest tail the tail keeps only 88 mV at the trough at slow.
      - high
@@ -126,3 +126,19 @@ This case came from running the macro bench at more points of the specification'
      - high
      - A fourth corner, slow_hot (ss, 1.08 V, 85 C, res, cap and hbt bcs), is in every limits file. An operating point there showed the cause: the outputs sit near 0.6 V, and the cm_loop sense devices (W 1 um, L 10 um) needed so much Vgs that their tails ran in triode, which cut the loop's gain by more than half and left the lossless common mode 60 mV low. The sense devices are now W 2 um, L 4 um, with at least 60 mV of tail headroom at every corner and crossing. The lossless bleeders centre the sense pairs, the lossy loop senses the midpoint of R4, and half of the lossy bleeder current comes from fixed sources so that the gates on VBL stay small (failure note on the sense tails in triode). THD at slow_hot is now 0.52% and the amplitude at READY 0.74% off, after the amplitude OTA gained a return pair for the start-up overshoot (failure note on the overshoot tail).
      - Rows thd, wake_amplitude, cm_lossless_stability and cm_lossy_stability at slow_hot in CI; the macro and the block benches at the four crossings (``make crossings``, outside CI).
+
+Case 17
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 17: VDDD under VDD leaves PMOS gated by BIAS_EN partly on, and BIAS_OK trips early on a slow supply ramp.
+     - medium
+     - The datasheet requires VDDD at VDD, and EN raised once both are in range.
+     - No bench runs either case.

@@ -1,6 +1,6 @@
 # scopesine
 
-scopesine is a quadrature sine-excitation hard macro for an impedance sensor on IHP SG13G2. It gives four outputs at 0, 90, 180 and 270 degrees near 160 kHz, from a single-resistance-controlled loop of a lossless and a lossy integrator, with an amplitude loop that holds the differential peak at 150 mV. It runs on sg13_lv devices from 1.08 to 1.32 V and from -40 to 85 C, powers down on EN, and raises READY 32 cycles of the squared output after the bias is up.
+scopesine is a quadrature sine-excitation hard macro for an impedance sensor on IHP SG13G2. It gives four outputs at 0, 90, 180 and 270 degrees near 160 kHz, from a single-resistance-controlled loop of a lossless and a lossy integrator, with an amplitude loop that holds the differential peak at 150 mV. It runs on sg13_lv devices from a single supply of 1.08 to 1.32 V and from -40 to 85 C, powers down on EN, and raises READY 32 cycles of the squared output after the bias is up.
 
 ```
             IB_LL                       IB_LY

@@ -9,9 +9,9 @@ Both integrators are drawn in Magic (layout/), and every bench that instantiates
 | Port | Direction | Description |
 |---|---|---|
 | VDD | supply | analog supply, 1.08 to 1.32 V |
-| VDDD | supply | logic supply, same range |
+| VDDD | supply | logic supply, tied to VDD |
 | VSS | ground | |
-| EN | input | enable, active high, VDDD domain |
+| EN | input | enable, active high, VDDD domain; raised only once VDD and VDDD are within their range |
 | VREF | input | amplitude reference, 0.251 V at every corner, driven through 10 kOhm in every bench |
 | OUT0, OUT90, OUT180, OUT270 | output | sine outputs, each lagging the one before by 90 degrees, up to 1 pF each |
 | SQ | output | square wave of OUT0 against OUT180, low in power-down |
@@ -21,10 +21,12 @@ Both integrators are drawn in Magic (layout/), and every bench that instantiates
 
 | Condition | Range |
 |---|---|
-| VDD, VDDD | 1.08 to 1.32 V |
+| VDD, VDDD | 1.08 to 1.32 V, VDDD at the voltage of VDD |
 | temperature | -40 to 85 C |
 | load on each output | 1 pF |
 | VREF | 0.251 V, for 150 mV differential peak |
+
+BIAS_EN reaches the analog blocks without a level shift, so VDDD must not sit under VDD. With VDD at 1.32 V and VDDD at 1.08 V (fast devices, 85 C) the amplitude loop does not regulate, and the amplitude and THD rows fail.
 
 The corners of the specification are tt (1.2 V, 27 C, typical devices and passives), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, resistors and capacitors bcs) and slow_hot (ss, 1.08 V, 85 C, resistors and capacitors bcs). slow_hot is where the common-mode loops have the least headroom, and the macro also runs at four crossings of the ranges outside CI (Corner crossings). Mismatch runs use the kit's statistical models with fixed seeds.
 
@@ -155,6 +157,8 @@ The amplitude spread comes mostly from the offsets of the OTA and of the detecto
 The envelope of OUT0 - OUT180 at each corner, from the macro bench with the extracted integrators (`make plot`), grows from the injected noise by about 9 e-folds, overshoots once and settles before READY (dotted).
 
 READY rises 217 us after EN at tt, 256 us at slow, 183 us at fast and 183 us at slow_hot, 32 SQ cycles after BIAS_OK (macro bench, extracted integrators, clean-clone CI run). On the bias bench, with EN tied to a supply that ramps over 10 us, BIAS_OK rises at 5.8, 7.3 and 5.0 us at tt, slow and fast and the unit current is within 5% of its final value from 7.6, 8.3 and 7.3 us, 8.1 us at slow_hot (schematic). While the amplitude grows, the loop capacitor is discharged and the steering gives M13, M14 the full start-up tail. As VDET nears VREF the clamp brings VCTL to about 40 mV under VSTR and lets go, and the PI loop takes over. If the envelope has overshot so far that VDET is 40 to 55 mV over VREF, a comparator in the OTA starts a return pair that drives the loop capacitor with about 80 nA more for up to 40 us, so the envelope comes down in a few cycles (failure note on the overshoot tail). At READY the envelope is within 0.49, 0.39, 8.1 and 0.74% of its final value at tt, slow, fast and slow_hot. At fast the overshoot is only about 16%, too small to start the return pair, and it decays with the loop's own time constant (listed in signoff/pending against the 5% aim). The amplitude loop overshoots by 8.3, 12.6, 1.6 and 0.7% after a 10% step of VREF (agc bench in the same run, limit 20%).
+
+EN must rise after VDD and VDDD are within their range, for example from the chip's power-on reset. With EN tied to VDDD while the supplies ramp over 1 ms, READY rises before the supplies are in range and the amplitude at READY fails its row.
 
 ### Block benches
 
